@@ -1,0 +1,127 @@
+* havloop access bench
+
+* Critical-path netlist: rows 0 and 15 and column 15 are cells, every other
+* cell is a cparasitic load on its wordlines, bitlines and VDDA.
+.include ../circuits/havloop.sp
+
+* The supplies ramp up from 0 V, because the operating point of the powered
+* path fails to converge at ss and -20 C. The flip-flops are held in reset
+* meanwhile, and the input latches, open while CLK is low, take their
+* inputs before the first edge.
+VDD vdd 0 PWL(0 0 1n {vdd})
+VRET vret 0 PWL(0 0 1n {vret})
+
+* bench clock, 50 MHz, rising edges at 4 ns and every 20 ns on
+VCLK clk_src 0 PULSE(0 {vdd} 4n 50p 50p 9.95n 20n)
+XBCLK clk clk_src vdd 0 sg13g2_buf_8
+XBCLKF clkf clk_src vdd 0 sg13g2_buf_4
+
+* flip-flop reset, released before the first edge
+VRST rst_src 0 PWL(0 0 2n 0 2.1n {vdd})
+XBRST rstb rst_src vdd 0 sg13g2_buf_2
+
+* Each flip-flop input changes 10 ns after an edge and reaches the macro at
+* the next edge. WE comes from Q_N, so the reset state is a write of 0x0000
+* to row 0 at 4 ns. Then 24 ns writes 0xFFFF to row 15, 44 ns reads row 0,
+* 64 ns reads row 15 (1 after 0) and 84 ns reads row 0 (0 after 1).
+VWEN we_in 0 PWL(0 0 14n 0 14.1n {vdd})
+VA a_in 0 PWL(0 {vdd} 14n {vdd} 14.1n 0 34n 0 34.1n {vdd} 54n {vdd} 54.1n 0)
+VD d_in 0 {vdd}
+VSL sleep_in 0 0
+
+* input flip-flops
+XFA0 a0 clkf a_in rstb vdd 0 sg13g2_dfrbpq_1
+XFA1 a1 clkf a_in rstb vdd 0 sg13g2_dfrbpq_1
+XFA2 a2 clkf a_in rstb vdd 0 sg13g2_dfrbpq_1
+XFA3 a3 clkf a_in rstb vdd 0 sg13g2_dfrbpq_1
+XFWE we_n we clkf we_in rstb vdd 0 sg13g2_dfrbp_1
+XFD0 d0 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD1 d1 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD2 d2 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD3 d3 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD4 d4 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD5 d5 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD6 d6 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD7 d7 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD8 d8 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD9 d9 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD10 d10 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD11 d11 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD12 d12 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD13 d13 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD14 d14 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFD15 d15 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
+XFSL sleep clkf sleep_in rstb vdd 0 sg13g2_dfrbpq_1
+
+* macro
+XDUT clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sleep q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vret 0 havloop_path
+
+* output loads
+XLQ0 ql0 q0 vdd 0 sg13g2_buf_1
+XLQ1 ql1 q1 vdd 0 sg13g2_buf_1
+XLQ2 ql2 q2 vdd 0 sg13g2_buf_1
+XLQ3 ql3 q3 vdd 0 sg13g2_buf_1
+XLQ4 ql4 q4 vdd 0 sg13g2_buf_1
+XLQ5 ql5 q5 vdd 0 sg13g2_buf_1
+XLQ6 ql6 q6 vdd 0 sg13g2_buf_1
+XLQ7 ql7 q7 vdd 0 sg13g2_buf_1
+XLQ8 ql8 q8 vdd 0 sg13g2_buf_1
+XLQ9 ql9 q9 vdd 0 sg13g2_buf_1
+XLQ10 ql10 q10 vdd 0 sg13g2_buf_1
+XLQ11 ql11 q11 vdd 0 sg13g2_buf_1
+XLQ12 ql12 q12 vdd 0 sg13g2_buf_1
+XLQ13 ql13 q13 vdd 0 sg13g2_buf_1
+XLQ14 ql14 q14 vdd 0 sg13g2_buf_1
+XLQ15 ql15 q15 vdd 0 sg13g2_buf_1
+
+.save v(clk) v(xdut.rwl15) v(xdut.rwlb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.tran 0.5n 92n
+
+* read of 1 after 0, edge at 64 ns
+.meas tran q0_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q0) val='vdd/2' td=60n rise=1
+.meas tran q1_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q1) val='vdd/2' td=60n rise=1
+.meas tran q2_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q2) val='vdd/2' td=60n rise=1
+.meas tran q3_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q3) val='vdd/2' td=60n rise=1
+.meas tran q4_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q4) val='vdd/2' td=60n rise=1
+.meas tran q5_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q5) val='vdd/2' td=60n rise=1
+.meas tran q6_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q6) val='vdd/2' td=60n rise=1
+.meas tran q7_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q7) val='vdd/2' td=60n rise=1
+.meas tran q8_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q8) val='vdd/2' td=60n rise=1
+.meas tran q9_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q9) val='vdd/2' td=60n rise=1
+.meas tran q10_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q10) val='vdd/2' td=60n rise=1
+.meas tran q11_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q11) val='vdd/2' td=60n rise=1
+.meas tran q12_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q12) val='vdd/2' td=60n rise=1
+.meas tran q13_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q13) val='vdd/2' td=60n rise=1
+.meas tran q14_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q14) val='vdd/2' td=60n rise=1
+.meas tran q15_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q15) val='vdd/2' td=60n rise=1
+
+* read of 0 after 1, edge at 84 ns
+.meas tran q0_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q0) val='vdd/2' td=80n fall=1
+.meas tran q1_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q1) val='vdd/2' td=80n fall=1
+.meas tran q2_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q2) val='vdd/2' td=80n fall=1
+.meas tran q3_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q3) val='vdd/2' td=80n fall=1
+.meas tran q4_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q4) val='vdd/2' td=80n fall=1
+.meas tran q5_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q5) val='vdd/2' td=80n fall=1
+.meas tran q6_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q6) val='vdd/2' td=80n fall=1
+.meas tran q7_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q7) val='vdd/2' td=80n fall=1
+.meas tran q8_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q8) val='vdd/2' td=80n fall=1
+.meas tran q9_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q9) val='vdd/2' td=80n fall=1
+.meas tran q10_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q10) val='vdd/2' td=80n fall=1
+.meas tran q11_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q11) val='vdd/2' td=80n fall=1
+.meas tran q12_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q12) val='vdd/2' td=80n fall=1
+.meas tran q13_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q13) val='vdd/2' td=80n fall=1
+.meas tran q14_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q14) val='vdd/2' td=80n fall=1
+.meas tran q15_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q15) val='vdd/2' td=80n fall=1
+
+* slowest bit of each read, and the worse read
+.meas tran access_rise_ns param='max(max(max(max(q0_rise,q1_rise),max(q2_rise,q3_rise)),max(max(q4_rise,q5_rise),max(q6_rise,q7_rise))),max(max(max(q8_rise,q9_rise),max(q10_rise,q11_rise)),max(max(q12_rise,q13_rise),max(q14_rise,q15_rise))))*1e9'
+.meas tran access_fall_ns param='max(max(max(max(q0_fall,q1_fall),max(q2_fall,q3_fall)),max(max(q4_fall,q5_fall),max(q6_fall,q7_fall))),max(max(max(q8_fall,q9_fall),max(q10_fall,q11_fall)),max(max(q12_fall,q13_fall),max(q14_fall,q15_fall))))*1e9'
+.meas tran access_ns param='max(access_rise_ns,access_fall_ns)'
+
+* skew of the read wordline pair of row 15, opening and closing
+.meas tran rwl_open_skew trig v(xdut.rwl15) val='vdd/2' td=60n rise=1 targ v(xdut.rwlb15) val='vdd/2' td=60n fall=1
+.meas tran rwl_close_skew trig v(xdut.rwl15) val='vdd/2' td=60n fall=1 targ v(xdut.rwlb15) val='vdd/2' td=60n rise=1
+.meas tran rwl_open_skew_ps param='rwl_open_skew*1e12'
+.meas tran rwl_close_skew_ps param='rwl_close_skew*1e12'
+
+.end

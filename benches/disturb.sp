@@ -1,0 +1,347 @@
+havloop read disturb: a row of 0xFFFF read onto RBLs at 0 V, then a row of 0x0000 onto RBLs at VDD
+* What it shows (architecture.md, cell sizing rules; design review finding 1
+* and 4): a read of 1 into a low read bitline, and a read of 0 into a high
+* one, leave every cell of the row as it was, with the row's VDDA fed through
+* the macro's power switch so that the 0xFFFF read sags the array rail.
+*
+* Two rows of 16 cells in transistors share the 16 read bitlines: row A holds
+* 0xFFFF and row B 0x0000 (preset by .ic; every RBL starts at 0 V). Reads:
+*   24 ns  row B, 0x0000: drives every RBL to 0 V (0x0000 before the 0xFFFF)
+*   44 ns  row A, 0xFFFF onto RBLs at 0 V: the read of 1 against the bitline
+*   64 ns  row B, 0x0000 onto RBLs at VDD: the read of 0 against the bitline
+* Each RBL carries its column's other 14 cells as 0.3 fF loads and 10 fF of
+* wire, and its read receiver, whose Q drives an sg13g2_buf_1.
+*
+* Figures:
+*   flips      cells (of 32) whose S ends on the wrong side of VDDA/2 at 78 ns
+*   margin_mv  closest approach of S to the trip point of the same cell's
+*              inverter 1 during the three reads, in mV, positive on the side
+*              of the stored value: min over cells and over time of
+*              S - Vm (stored 1) or Vm - S (stored 0), taken from each rising
+*              clock edge of a read to 2 ns after its falling edge. Vm is the
+*              cell's own trip point in this mismatch sample (DC, inverter 1
+*              with its output tied to its input through an ideal follower),
+*              taken at VDD and at VDD - 0.15 V and followed linearly with
+*              VDDA during the run, so a sagging rail moves it.
+*   margin1_mv, margin0_mv   the same for the read of 1 (row A) and of 0 (row B)
+*   droop_mv   largest drop of VDDA below VDD during the 0xFFFF read
+*   read_errors  receiver outputs wrong at the end of a read's high phase
+*   static1_mv, static0_mv   the sizing rule itself, on two more cells fed
+*              straight from VDD, with the read gate held on and RBL held at
+*              the opposite rail: Q - Vm for a stored 1 with RBL at 0 V, and
+*              Vm - Q for a stored 0 with RBL at VDD, in mV (the rule asks
+*              200 mV or more, at fs for the 1 and at sf for the 0)
+* supplies: SLEEP low, so the active switch feeds VDDA from VDD
+VDD vdd 0 {vdd}
+VRET vret 0 {vret}
+VSLP slp 0 0
+VWEN wen 0 0
+VWBL wbl 0 0
+XSW slp vdd vret vdda 0 power_switch
+
+* bench clock, 50 MHz, rising edges at 4, 24, 44 and 64 ns
+VCLK clk_src 0 PULSE(0 {vdd} 4n 50p 50p 9.95n 20n)
+XBCLK clk clk_src vdd 0 sg13g2_buf_8
+XICLK clkn clk vdd 0 sg13g2_inv_2
+
+* flip-flop reset, released before the first edge
+VRST rst_src 0 PWL(0 0 1n 0 1.1n {vdd})
+XBRST rstb rst_src vdd 0 sg13g2_buf_2
+
+* Row selects and the read request are launched by kit flip-flops on the
+* falling edge, as the macro's address latches settle in the low phase, and
+* REN is the high phase of CLK gated by the read request (kit AND2 and buffer).
+* Flop inputs change mid high phase: row B captured at 14 ns, row A at 34 ns,
+* row B at 54 ns. The first high phase, before any capture, reads nothing.
+VSA sa_in 0 PWL(0 0 29n 0 29.1n {vdd} 49n {vdd} 49.1n 0)
+VSB sb_in 0 PWL(0 {vdd} 29n {vdd} 29.1n 0 49n 0 49.1n {vdd})
+VRD rd_in 0 {vdd}
+XFSA rowa clkn sa_in rstb vdd 0 sg13g2_dfrbpq_1
+XFSB rowb clkn sb_in rstb vdd 0 sg13g2_dfrbpq_1
+XFRD rd clkn rd_in rstb vdd 0 sg13g2_dfrbpq_1
+XAND renx clk rd vdd 0 sg13g2_and2_1
+XBREN ren renx vdd 0 sg13g2_buf_8
+
+* wordline drivers of the two rows, write enable low, and 12 fF of wire on
+* each wordline
+XWA rowa ren wen slp rwla rwlba wwla wwlba vdd 0 wordline_driver
+XWB rowb ren wen slp rwlb rwlbb wwlb wwlbb vdd 0 wordline_driver
+XCRWLA rwla 0 cparasitic c=12f
+XCRWLBA rwlba 0 cparasitic c=12f
+XCWWLA wwla 0 cparasitic c=12f
+XCWWLBA wwlba 0 cparasitic c=12f
+XCRWLB rwlb 0 cparasitic c=12f
+XCRWLBB rwlbb 0 cparasitic c=12f
+XCWWLB wwlb 0 cparasitic c=12f
+XCWWLBB wwlbb 0 cparasitic c=12f
+
+* row A, 0xFFFF, and row B, 0x0000; every n-well on VDD
+XA0 wbl rbl0 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA1 wbl rbl1 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA2 wbl rbl2 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA3 wbl rbl3 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA4 wbl rbl4 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA5 wbl rbl5 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA6 wbl rbl6 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA7 wbl rbl7 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA8 wbl rbl8 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA9 wbl rbl9 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA10 wbl rbl10 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA11 wbl rbl11 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA12 wbl rbl12 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA13 wbl rbl13 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA14 wbl rbl14 wwla wwlba rwla rwlba vdda vdd 0 cell
+XA15 wbl rbl15 wwla wwlba rwla rwlba vdda vdd 0 cell
+XB0 wbl rbl0 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB1 wbl rbl1 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB2 wbl rbl2 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB3 wbl rbl3 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB4 wbl rbl4 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB5 wbl rbl5 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB6 wbl rbl6 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB7 wbl rbl7 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB8 wbl rbl8 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB9 wbl rbl9 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB10 wbl rbl10 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB11 wbl rbl11 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB12 wbl rbl12 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB13 wbl rbl13 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB14 wbl rbl14 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+XB15 wbl rbl15 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
+
+* each read bitline: the column's other 14 cells (0.3 fF each) and 10 fF of
+* wire, its read receiver, and the receiver's load
+XCR0 rbl0 0 cparasitic c=14.2f
+XR0 rbl0 ren slp q0 vdd 0 read_receiver
+XL0 ql0 q0 vdd 0 sg13g2_buf_1
+XCR1 rbl1 0 cparasitic c=14.2f
+XR1 rbl1 ren slp q1 vdd 0 read_receiver
+XL1 ql1 q1 vdd 0 sg13g2_buf_1
+XCR2 rbl2 0 cparasitic c=14.2f
+XR2 rbl2 ren slp q2 vdd 0 read_receiver
+XL2 ql2 q2 vdd 0 sg13g2_buf_1
+XCR3 rbl3 0 cparasitic c=14.2f
+XR3 rbl3 ren slp q3 vdd 0 read_receiver
+XL3 ql3 q3 vdd 0 sg13g2_buf_1
+XCR4 rbl4 0 cparasitic c=14.2f
+XR4 rbl4 ren slp q4 vdd 0 read_receiver
+XL4 ql4 q4 vdd 0 sg13g2_buf_1
+XCR5 rbl5 0 cparasitic c=14.2f
+XR5 rbl5 ren slp q5 vdd 0 read_receiver
+XL5 ql5 q5 vdd 0 sg13g2_buf_1
+XCR6 rbl6 0 cparasitic c=14.2f
+XR6 rbl6 ren slp q6 vdd 0 read_receiver
+XL6 ql6 q6 vdd 0 sg13g2_buf_1
+XCR7 rbl7 0 cparasitic c=14.2f
+XR7 rbl7 ren slp q7 vdd 0 read_receiver
+XL7 ql7 q7 vdd 0 sg13g2_buf_1
+XCR8 rbl8 0 cparasitic c=14.2f
+XR8 rbl8 ren slp q8 vdd 0 read_receiver
+XL8 ql8 q8 vdd 0 sg13g2_buf_1
+XCR9 rbl9 0 cparasitic c=14.2f
+XR9 rbl9 ren slp q9 vdd 0 read_receiver
+XL9 ql9 q9 vdd 0 sg13g2_buf_1
+XCR10 rbl10 0 cparasitic c=14.2f
+XR10 rbl10 ren slp q10 vdd 0 read_receiver
+XL10 ql10 q10 vdd 0 sg13g2_buf_1
+XCR11 rbl11 0 cparasitic c=14.2f
+XR11 rbl11 ren slp q11 vdd 0 read_receiver
+XL11 ql11 q11 vdd 0 sg13g2_buf_1
+XCR12 rbl12 0 cparasitic c=14.2f
+XR12 rbl12 ren slp q12 vdd 0 read_receiver
+XL12 ql12 q12 vdd 0 sg13g2_buf_1
+XCR13 rbl13 0 cparasitic c=14.2f
+XR13 rbl13 ren slp q13 vdd 0 read_receiver
+XL13 ql13 q13 vdd 0 sg13g2_buf_1
+XCR14 rbl14 0 cparasitic c=14.2f
+XR14 rbl14 ren slp q14 vdd 0 read_receiver
+XL14 ql14 q14 vdd 0 sg13g2_buf_1
+XCR15 rbl15 0 cparasitic c=14.2f
+XR15 rbl15 ren slp q15 vdd 0 read_receiver
+XL15 ql15 q15 vdd 0 sg13g2_buf_1
+
+* the sizing rule: a stored 1 with its read gate on into RBL held at 0 V, and a
+* stored 0 into RBL held at VDD, each on its own cell and straight on VDD
+VRON ron 0 {vdd}
+VROFF roff 0 0
+VSR1 srbl1 0 0
+VSR0 srbl0 0 {vdd}
+XS1 wbl srbl1 0 vdd ron roff vdd vdd 0 cell
+XS0 wbl srbl0 0 vdd ron roff vdd vdd 0 cell
+
+* stored values and bitlines at the start
+.ic v(xa0.s)={vdd} v(xa0.sb)=0 v(xa0.q)={vdd} v(xb0.s)=0 v(xb0.sb)={vdd} v(xb0.q)=0 v(rbl0)=0
+.ic v(xa1.s)={vdd} v(xa1.sb)=0 v(xa1.q)={vdd} v(xb1.s)=0 v(xb1.sb)={vdd} v(xb1.q)=0 v(rbl1)=0
+.ic v(xa2.s)={vdd} v(xa2.sb)=0 v(xa2.q)={vdd} v(xb2.s)=0 v(xb2.sb)={vdd} v(xb2.q)=0 v(rbl2)=0
+.ic v(xa3.s)={vdd} v(xa3.sb)=0 v(xa3.q)={vdd} v(xb3.s)=0 v(xb3.sb)={vdd} v(xb3.q)=0 v(rbl3)=0
+.ic v(xa4.s)={vdd} v(xa4.sb)=0 v(xa4.q)={vdd} v(xb4.s)=0 v(xb4.sb)={vdd} v(xb4.q)=0 v(rbl4)=0
+.ic v(xa5.s)={vdd} v(xa5.sb)=0 v(xa5.q)={vdd} v(xb5.s)=0 v(xb5.sb)={vdd} v(xb5.q)=0 v(rbl5)=0
+.ic v(xa6.s)={vdd} v(xa6.sb)=0 v(xa6.q)={vdd} v(xb6.s)=0 v(xb6.sb)={vdd} v(xb6.q)=0 v(rbl6)=0
+.ic v(xa7.s)={vdd} v(xa7.sb)=0 v(xa7.q)={vdd} v(xb7.s)=0 v(xb7.sb)={vdd} v(xb7.q)=0 v(rbl7)=0
+.ic v(xa8.s)={vdd} v(xa8.sb)=0 v(xa8.q)={vdd} v(xb8.s)=0 v(xb8.sb)={vdd} v(xb8.q)=0 v(rbl8)=0
+.ic v(xa9.s)={vdd} v(xa9.sb)=0 v(xa9.q)={vdd} v(xb9.s)=0 v(xb9.sb)={vdd} v(xb9.q)=0 v(rbl9)=0
+.ic v(xa10.s)={vdd} v(xa10.sb)=0 v(xa10.q)={vdd} v(xb10.s)=0 v(xb10.sb)={vdd} v(xb10.q)=0 v(rbl10)=0
+.ic v(xa11.s)={vdd} v(xa11.sb)=0 v(xa11.q)={vdd} v(xb11.s)=0 v(xb11.sb)={vdd} v(xb11.q)=0 v(rbl11)=0
+.ic v(xa12.s)={vdd} v(xa12.sb)=0 v(xa12.q)={vdd} v(xb12.s)=0 v(xb12.sb)={vdd} v(xb12.q)=0 v(rbl12)=0
+.ic v(xa13.s)={vdd} v(xa13.sb)=0 v(xa13.q)={vdd} v(xb13.s)=0 v(xb13.sb)={vdd} v(xb13.q)=0 v(rbl13)=0
+.ic v(xa14.s)={vdd} v(xa14.sb)=0 v(xa14.q)={vdd} v(xb14.s)=0 v(xb14.sb)={vdd} v(xb14.q)=0 v(rbl14)=0
+.ic v(xa15.s)={vdd} v(xa15.sb)=0 v(xa15.q)={vdd} v(xb15.s)=0 v(xb15.sb)={vdd} v(xb15.q)=0 v(rbl15)=0
+.ic v(xs1.s)={vdd} v(xs1.sb)=0 v(xs1.q)={vdd} v(xs0.s)=0 v(xs0.sb)={vdd} v(xs0.q)=0
+
+* Trip-point followers, one for each cell: in the DC runs before the
+* transient, 1 mOhm ties S to a copy of SB, so S = SB = Vm of inverter 1;
+* then 1e15 Ohm lets go for the transient.
+ETA0 eta0 0 xa0.sb 0 1
+RTA0 eta0 xa0.s 1m
+ETA1 eta1 0 xa1.sb 0 1
+RTA1 eta1 xa1.s 1m
+ETA2 eta2 0 xa2.sb 0 1
+RTA2 eta2 xa2.s 1m
+ETA3 eta3 0 xa3.sb 0 1
+RTA3 eta3 xa3.s 1m
+ETA4 eta4 0 xa4.sb 0 1
+RTA4 eta4 xa4.s 1m
+ETA5 eta5 0 xa5.sb 0 1
+RTA5 eta5 xa5.s 1m
+ETA6 eta6 0 xa6.sb 0 1
+RTA6 eta6 xa6.s 1m
+ETA7 eta7 0 xa7.sb 0 1
+RTA7 eta7 xa7.s 1m
+ETA8 eta8 0 xa8.sb 0 1
+RTA8 eta8 xa8.s 1m
+ETA9 eta9 0 xa9.sb 0 1
+RTA9 eta9 xa9.s 1m
+ETA10 eta10 0 xa10.sb 0 1
+RTA10 eta10 xa10.s 1m
+ETA11 eta11 0 xa11.sb 0 1
+RTA11 eta11 xa11.s 1m
+ETA12 eta12 0 xa12.sb 0 1
+RTA12 eta12 xa12.s 1m
+ETA13 eta13 0 xa13.sb 0 1
+RTA13 eta13 xa13.s 1m
+ETA14 eta14 0 xa14.sb 0 1
+RTA14 eta14 xa14.s 1m
+ETA15 eta15 0 xa15.sb 0 1
+RTA15 eta15 xa15.s 1m
+ETB0 etb0 0 xb0.sb 0 1
+RTB0 etb0 xb0.s 1m
+ETB1 etb1 0 xb1.sb 0 1
+RTB1 etb1 xb1.s 1m
+ETB2 etb2 0 xb2.sb 0 1
+RTB2 etb2 xb2.s 1m
+ETB3 etb3 0 xb3.sb 0 1
+RTB3 etb3 xb3.s 1m
+ETB4 etb4 0 xb4.sb 0 1
+RTB4 etb4 xb4.s 1m
+ETB5 etb5 0 xb5.sb 0 1
+RTB5 etb5 xb5.s 1m
+ETB6 etb6 0 xb6.sb 0 1
+RTB6 etb6 xb6.s 1m
+ETB7 etb7 0 xb7.sb 0 1
+RTB7 etb7 xb7.s 1m
+ETB8 etb8 0 xb8.sb 0 1
+RTB8 etb8 xb8.s 1m
+ETB9 etb9 0 xb9.sb 0 1
+RTB9 etb9 xb9.s 1m
+ETB10 etb10 0 xb10.sb 0 1
+RTB10 etb10 xb10.s 1m
+ETB11 etb11 0 xb11.sb 0 1
+RTB11 etb11 xb11.s 1m
+ETB12 etb12 0 xb12.sb 0 1
+RTB12 etb12 xb12.s 1m
+ETB13 etb13 0 xb13.sb 0 1
+RTB13 etb13 xb13.s 1m
+ETB14 etb14 0 xb14.sb 0 1
+RTB14 etb14 xb14.s 1m
+ETB15 etb15 0 xb15.sb 0 1
+RTB15 etb15 xb15.s 1m
+ETS1 ets1 0 xs1.sb 0 1
+RTS1 ets1 xs1.s 1m
+ETS0 ets0 0 xs0.sb 0 1
+RTS0 ets0 xs0.s 1m
+.csparam vsup={vdd}
+
+.control
+save vdda vdd clk ren rwla rwlb rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xa0.s xa1.s xa2.s xa3.s xa4.s xa5.s xa6.s xa7.s xa8.s xa9.s xa10.s xa11.s xa12.s xa13.s xa14.s xa15.s xb0.s xb1.s xb2.s xb3.s xb4.s xb5.s xb6.s xb7.s xb8.s xb9.s xb10.s xb11.s xb12.s xb13.s xb14.s xb15.s xs1.q xs0.q xs1.s xs0.s
+* trip points at VDD and at VDD - 0.15 V
+op
+let vdda_hi = v(vdda)
+let vms1 = v(xs1.s)
+let vms0 = v(xs0.s)
+foreach r a b
+  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let vh$r$i = v(x$r{$i}.s)
+  end
+end
+let vdd_lo = vsup - 0.15
+alter vdd = $&vdd_lo
+op
+let vdda_lo = v(vdda)
+foreach r a b
+  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let vl$r$i = v(x$r{$i}.s)
+  end
+end
+alter vdd = $&vsup
+foreach r a b
+  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alter rt$r$i = 1e15
+  end
+end
+alter rts1 = 1e15
+alter rts0 = 1e15
+tran 100p 78n
+* read windows: rising edge to 2 ns after the falling edge
+let wa = (time ge 44e-9) and (time le 56e-9)
+let wb = ((time ge 24e-9) and (time le 36e-9)) or ((time ge 64e-9) and (time le 76e-9))
+* receiver outputs late in each high phase: 0 (row B), 1 (row A), 0 (row B)
+let wq0 = ((time ge 33e-9) and (time le 33.5e-9)) or ((time ge 73e-9) and (time le 73.5e-9))
+let wq1 = (time ge 53e-9) and (time le 53.5e-9)
+let last = length(time) - 1
+let vfin = v(vdda)[last]
+let margin1 = 10
+let margin0 = 10
+let flips = 0
+let read_errors = 0
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let sl = (op1.vha$i - op2.vla$i)/(op1.vdda_hi - op2.vdda_lo)
+  let d = v(xa{$i}.s) - (op1.vha$i + sl*(v(vdda) - op1.vdda_hi))
+  let m = vecmin(d*wa + 10*(1 - wa))
+  if m < margin1
+    let margin1 = m
+  end
+  let sl = (op1.vhb$i - op2.vlb$i)/(op1.vdda_hi - op2.vdda_lo)
+  let d = (op1.vhb$i + sl*(v(vdda) - op1.vdda_hi)) - v(xb{$i}.s)
+  let m = vecmin(d*wb + 10*(1 - wb))
+  if m < margin0
+    let margin0 = m
+  end
+  let qq = v(q$i)
+  if vecmax(qq*wq0) > vsup/2
+    let read_errors = read_errors + 1
+  end
+  if vecmin(qq*wq1 + 10*(1 - wq1)) < vsup/2
+    let read_errors = read_errors + 1
+  end
+  let sfa = v(xa{$i}.s)
+  let sfb = v(xb{$i}.s)
+  if sfa[last] < vfin/2
+    let flips = flips + 1
+  end
+  if sfb[last] > vfin/2
+    let flips = flips + 1
+  end
+end
+* the rule cells stand still from 2 ns on
+let ws = time ge 2e-9
+let static1_mv = 1000*vecmin((v(xs1.q) - op1.vms1)*ws + 10*(1 - ws))
+let static0_mv = 1000*vecmin((op1.vms0 - v(xs0.q))*ws + 10*(1 - ws))
+let margin1_mv = 1000*margin1
+let margin0_mv = 1000*margin0
+let margin_mv = margin1_mv
+if margin0_mv < margin1_mv
+  let margin_mv = margin0_mv
+end
+let droop_mv = 1000*vecmax((v(vdd) - v(vdda))*wa)
+print flips margin_mv margin1_mv margin0_mv droop_mv read_errors static1_mv static0_mv
+.endc

@@ -1,0 +1,45 @@
+* havloop bit cell, ten transistors with feedback-loop isolation
+*
+* Sizes follow the cell sizing rules of architecture.md, checked on the
+* schematic with 40 mismatch samples (figures at the first cut):
+* - read disturb, in currents: with RBL held at the opposite rail and the read
+*   gate on, Q stays at least 0.2 V on its own side of inverter 1's trip point
+*   (read of 1 at fs: 316 mV worst; read of 0 at sf: 276 mV worst);
+* - retention leakage from the 0.75 V rail at ff, 85 C, WBL and RBL at 0 V,
+*   every wordline inactive: stored 1 1.34 nA (1.40 nA with VDD at 1.08 V),
+*   stored 0 0.70 nA (1.12 nA), against about 1.45 nA a cell;
+* - hold margin at 0.75 V: 253 mV worst at fs, 277 mV at sf.
+* Every device is at minimum length, since every one of them leaks in sleep
+* and a longer channel has a lower threshold in SG13G2.
+
+.subckt cell WBL RBL WWL WWLB RWL RWLB VDDA VNW VSS
+
+* inverter 1, storage node to its complement
+* NMOS at twice the minimum width for matching. The PMOS, which is off and
+* leaks from VDDA whenever a 1 is stored, stays at minimum width: at 0.3 um
+* the cell drew 1.58 nA with VDD at 1.08 V (n-well back bias only 0.33 V).
+XMP1 SB S VDDA VNW sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMN1 SB S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* inverter 2, drives the read gate
+* pull-up 6.7 times the read NMOS: at 4.7 times (0.7 um) a read of 1 into a
+* low RBL left Q only 166 mV above the trip point in the worst of 40 samples
+* at fs, against the 200 mV that the rule asks
+XMP2 Q SB VDDA VNW sg13_lv_pmos w=1.0u l=0.13u ng=1
+* pull-down at least the read PMOS, for the read of 0 into a high RBL;
+* at 0.3 um the worst sample at sf fell to 191 mV, so it stays at 0.4 um
+XMN2 Q SB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+
+* feedback gate, closes the loop except during a write
+XMNF S WWLB Q VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPF S WWL Q VNW sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+* write gate, only the gate of inverter 1 to charge
+XMNW S WWL WBL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPW S WWLB WBL VNW sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+* read gate at minimum width, see the pull-up above
+XMNR RBL RWL Q VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPR RBL RWLB Q VNW sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+.ends cell

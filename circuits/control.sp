@@ -1,0 +1,67 @@
+* Clock buffers, wordline enables and the delayed data-latch clock
+
+.subckt control CLK WEL SLEEPL CLKI CLKB CLKD CLKDB REN WEN VDD VSS
+
+* clock buffers for the address latches and the enables
+XMPB0 CLKB CLK VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
+XMNB0 CLKB CLK VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMPB1 CLKI CLKB VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=2
+XMNB1 CLKI CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+
+* replica of the write wordline path: select gate, driver and the wordline load
+XMPRA RN CLKI VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMPRB RN VDD VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMNRA RN CLKI RNS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMNRB RNS VDD VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMNRT RNT VDD RN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMPRT RNT VSS RN VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPR1 RW RNT VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
+XMNR1 RW RNT VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+XCRW RW VSS cparasitic c=12f
+XMCR1 VSS RW VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMCR2 VDD RW VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+
+* margin stages, so the latches open well after the far write wordline has fallen
+XMPR2 RM RW VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNR2 RM RW VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPR3 CLKR RM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNR3 CLKR RM VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* CLKD = CLK or CLKR, so it rises with CLK and falls with the replica
+* The NOR takes the pin itself and a strong pull-down, so the data latches
+* close within two stages of the edge, as the address latches do. A flip-flop
+* that launches the next word on the same edge must not reach them.
+XMPO1 ON1 CLK VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=4
+XMPO2 CLKDB CLKR ON1 VDD sg13_lv_pmos w=4.0u l=0.13u ng=4
+XMNO1 CLKDB CLK VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
+XMNO2 CLKDB CLKR VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMPD CLKD CLKDB VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=4
+XMND CLKD CLKDB VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
+
+* latched mode complements
+XMPW WELB WEL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNW WELB WEL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPS SLEEPLB SLEEPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNS SLEEPLB SLEEPL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* read enable, CLK and not WE and not SLEEP
+XMPR4 RENN CLKI VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMPR5 RENN WELB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMPR6 RENN SLEEPLB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMNR4 RENN CLKI RE1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMNR5 RE1 WELB RE2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMNR6 RE2 SLEEPLB VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMPR7 REN RENN VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=4
+XMNR7 REN RENN VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
+
+* write enable, CLK and WE and not SLEEP
+XMPW4 WENN CLKI VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMPW5 WENN WEL VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMPW6 WENN SLEEPLB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMNW4 WENN CLKI WE1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMNW5 WE1 WEL WE2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMNW6 WE2 SLEEPLB VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMPW7 WEN WENN VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=2
+XMNW7 WEN WENN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+
+.ends control

@@ -1,0 +1,33 @@
+* Read receiver, skewed inverter into a static output latch
+
+.subckt read_receiver RBL REN SLEEP Q VDD VSS
+
+* RBL hold in sleep, against the leakage of 16 read gates
+XMNH RBL SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* bitline inverter, trip a little below mid-rail for the slower rising RBL
+XMPS Y RBL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMNS Y RBL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* enable complement
+XMPE RENB REN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNE RENB REN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* latch input gate, open during the high phase of a read
+XMNI Z REN Y VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMPI Z RENB Y VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+
+* storage inverter and weak feedback
+* long feedback channels, so the input gate wins while REN and RENB cross
+XMPA ZB Z VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMNA ZB Z VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMPK W ZB VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
+XMNK W ZB VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMNF Z RENB W VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPF Z REN W VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+* output inverter, drives Q
+XMPO Q Z VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMNO Q Z VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+.ends read_receiver
