@@ -74,54 +74,11 @@ XLQ13 ql13 q13 vdd 0 sg13g2_buf_1
 XLQ14 ql14 q14 vdd 0 sg13g2_buf_1
 XLQ15 ql15 q15 vdd 0 sg13g2_buf_1
 
-.save v(clk) v(xdut.rwl15) v(xdut.rwlb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(clk) v(vdd) v(xdut.rwl15) v(xdut.rwlb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 0.5n 92n
 
-* read of 1 after 0, edge at 64 ns
-.meas tran q0_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q0) val='vdd/2' td=60n rise=1
-.meas tran q1_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q1) val='vdd/2' td=60n rise=1
-.meas tran q2_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q2) val='vdd/2' td=60n rise=1
-.meas tran q3_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q3) val='vdd/2' td=60n rise=1
-.meas tran q4_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q4) val='vdd/2' td=60n rise=1
-.meas tran q5_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q5) val='vdd/2' td=60n rise=1
-.meas tran q6_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q6) val='vdd/2' td=60n rise=1
-.meas tran q7_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q7) val='vdd/2' td=60n rise=1
-.meas tran q8_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q8) val='vdd/2' td=60n rise=1
-.meas tran q9_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q9) val='vdd/2' td=60n rise=1
-.meas tran q10_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q10) val='vdd/2' td=60n rise=1
-.meas tran q11_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q11) val='vdd/2' td=60n rise=1
-.meas tran q12_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q12) val='vdd/2' td=60n rise=1
-.meas tran q13_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q13) val='vdd/2' td=60n rise=1
-.meas tran q14_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q14) val='vdd/2' td=60n rise=1
-.meas tran q15_rise trig v(clk) val='vdd/2' td=60n rise=1 targ v(q15) val='vdd/2' td=60n rise=1
-
-* read of 0 after 1, edge at 84 ns
-.meas tran q0_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q0) val='vdd/2' td=80n fall=1
-.meas tran q1_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q1) val='vdd/2' td=80n fall=1
-.meas tran q2_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q2) val='vdd/2' td=80n fall=1
-.meas tran q3_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q3) val='vdd/2' td=80n fall=1
-.meas tran q4_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q4) val='vdd/2' td=80n fall=1
-.meas tran q5_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q5) val='vdd/2' td=80n fall=1
-.meas tran q6_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q6) val='vdd/2' td=80n fall=1
-.meas tran q7_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q7) val='vdd/2' td=80n fall=1
-.meas tran q8_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q8) val='vdd/2' td=80n fall=1
-.meas tran q9_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q9) val='vdd/2' td=80n fall=1
-.meas tran q10_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q10) val='vdd/2' td=80n fall=1
-.meas tran q11_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q11) val='vdd/2' td=80n fall=1
-.meas tran q12_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q12) val='vdd/2' td=80n fall=1
-.meas tran q13_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q13) val='vdd/2' td=80n fall=1
-.meas tran q14_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q14) val='vdd/2' td=80n fall=1
-.meas tran q15_fall trig v(clk) val='vdd/2' td=80n rise=1 targ v(q15) val='vdd/2' td=80n fall=1
-
-* slowest bit of each read, and the worse read
-.meas tran access_rise_ns param='max(max(max(max(q0_rise,q1_rise),max(q2_rise,q3_rise)),max(max(q4_rise,q5_rise),max(q6_rise,q7_rise))),max(max(max(q8_rise,q9_rise),max(q10_rise,q11_rise)),max(max(q12_rise,q13_rise),max(q14_rise,q15_rise))))*1e9'
-.meas tran access_fall_ns param='max(max(max(max(q0_fall,q1_fall),max(q2_fall,q3_fall)),max(max(q4_fall,q5_fall),max(q6_fall,q7_fall))),max(max(max(q8_fall,q9_fall),max(q10_fall,q11_fall)),max(max(q12_fall,q13_fall),max(q14_fall,q15_fall))))*1e9'
-.meas tran access_ns param='max(access_rise_ns,access_fall_ns)'
-
-* skew of the read wordline pair of row 15, opening and closing
-.meas tran rwl_open_skew trig v(xdut.rwl15) val='vdd/2' td=60n rise=1 targ v(xdut.rwlb15) val='vdd/2' td=60n fall=1
-.meas tran rwl_close_skew trig v(xdut.rwl15) val='vdd/2' td=60n fall=1 targ v(xdut.rwlb15) val='vdd/2' td=60n rise=1
-.meas tran rwl_open_skew_ps param='rwl_open_skew*1e12'
-.meas tran rwl_close_skew_ps param='rwl_close_skew*1e12'
-
+.control
+run
+.include measure/access.ctl
+.endc
 .end

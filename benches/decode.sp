@@ -6,8 +6,9 @@
 
 .include ../circuits/wires.sp
 
-* supplies
-VDD vdd 0 {vdd}
+* supplies, ramped from 0 V while the flip-flops are held in reset
+* The operating point of the powered macro fails to converge at ss and -20 C.
+VDD vdd 0 pwl(0 0 1n {vdd})
 
 * bench clock, 50 MHz, rising edges at 5 ns + 20 ns * k
 VCK clock_source 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)

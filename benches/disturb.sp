@@ -188,160 +188,9 @@ XS0 wbl srbl0 0 vdd ron roff vdd vdd 0 cell
 .ic v(xa15.s)={vdd} v(xa15.sb)=0 v(xa15.q)={vdd} v(xb15.s)=0 v(xb15.sb)={vdd} v(xb15.q)=0 v(rbl15)=0
 .ic v(xs1.s)={vdd} v(xs1.sb)=0 v(xs1.q)={vdd} v(xs0.s)=0 v(xs0.sb)={vdd} v(xs0.q)=0
 
-* Trip-point followers, one for each cell: in the DC runs before the
-* transient, 1 mOhm ties S to a copy of SB, so S = SB = Vm of inverter 1;
-* then 1e15 Ohm lets go for the transient.
-ETA0 eta0 0 xa0.sb 0 1
-RTA0 eta0 xa0.s 1m
-ETA1 eta1 0 xa1.sb 0 1
-RTA1 eta1 xa1.s 1m
-ETA2 eta2 0 xa2.sb 0 1
-RTA2 eta2 xa2.s 1m
-ETA3 eta3 0 xa3.sb 0 1
-RTA3 eta3 xa3.s 1m
-ETA4 eta4 0 xa4.sb 0 1
-RTA4 eta4 xa4.s 1m
-ETA5 eta5 0 xa5.sb 0 1
-RTA5 eta5 xa5.s 1m
-ETA6 eta6 0 xa6.sb 0 1
-RTA6 eta6 xa6.s 1m
-ETA7 eta7 0 xa7.sb 0 1
-RTA7 eta7 xa7.s 1m
-ETA8 eta8 0 xa8.sb 0 1
-RTA8 eta8 xa8.s 1m
-ETA9 eta9 0 xa9.sb 0 1
-RTA9 eta9 xa9.s 1m
-ETA10 eta10 0 xa10.sb 0 1
-RTA10 eta10 xa10.s 1m
-ETA11 eta11 0 xa11.sb 0 1
-RTA11 eta11 xa11.s 1m
-ETA12 eta12 0 xa12.sb 0 1
-RTA12 eta12 xa12.s 1m
-ETA13 eta13 0 xa13.sb 0 1
-RTA13 eta13 xa13.s 1m
-ETA14 eta14 0 xa14.sb 0 1
-RTA14 eta14 xa14.s 1m
-ETA15 eta15 0 xa15.sb 0 1
-RTA15 eta15 xa15.s 1m
-ETB0 etb0 0 xb0.sb 0 1
-RTB0 etb0 xb0.s 1m
-ETB1 etb1 0 xb1.sb 0 1
-RTB1 etb1 xb1.s 1m
-ETB2 etb2 0 xb2.sb 0 1
-RTB2 etb2 xb2.s 1m
-ETB3 etb3 0 xb3.sb 0 1
-RTB3 etb3 xb3.s 1m
-ETB4 etb4 0 xb4.sb 0 1
-RTB4 etb4 xb4.s 1m
-ETB5 etb5 0 xb5.sb 0 1
-RTB5 etb5 xb5.s 1m
-ETB6 etb6 0 xb6.sb 0 1
-RTB6 etb6 xb6.s 1m
-ETB7 etb7 0 xb7.sb 0 1
-RTB7 etb7 xb7.s 1m
-ETB8 etb8 0 xb8.sb 0 1
-RTB8 etb8 xb8.s 1m
-ETB9 etb9 0 xb9.sb 0 1
-RTB9 etb9 xb9.s 1m
-ETB10 etb10 0 xb10.sb 0 1
-RTB10 etb10 xb10.s 1m
-ETB11 etb11 0 xb11.sb 0 1
-RTB11 etb11 xb11.s 1m
-ETB12 etb12 0 xb12.sb 0 1
-RTB12 etb12 xb12.s 1m
-ETB13 etb13 0 xb13.sb 0 1
-RTB13 etb13 xb13.s 1m
-ETB14 etb14 0 xb14.sb 0 1
-RTB14 etb14 xb14.s 1m
-ETB15 etb15 0 xb15.sb 0 1
-RTB15 etb15 xb15.s 1m
-ETS1 ets1 0 xs1.sb 0 1
-RTS1 ets1 xs1.s 1m
-ETS0 ets0 0 xs0.sb 0 1
-RTS0 ets0 xs0.s 1m
-.csparam vsup={vdd}
+* trip-point followers and the measurement
+.include measure/disturb.cir
 
 .control
-save vdda vdd clk ren rwla rwlb rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xa0.s xa1.s xa2.s xa3.s xa4.s xa5.s xa6.s xa7.s xa8.s xa9.s xa10.s xa11.s xa12.s xa13.s xa14.s xa15.s xb0.s xb1.s xb2.s xb3.s xb4.s xb5.s xb6.s xb7.s xb8.s xb9.s xb10.s xb11.s xb12.s xb13.s xb14.s xb15.s xs1.q xs0.q xs1.s xs0.s
-* trip points at VDD and at VDD - 0.15 V
-op
-let vdda_hi = v(vdda)
-let vms1 = v(xs1.s)
-let vms0 = v(xs0.s)
-foreach r a b
-  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let vh$r$i = v(x$r{$i}.s)
-  end
-end
-let vdd_lo = vsup - 0.15
-alter vdd = $&vdd_lo
-op
-let vdda_lo = v(vdda)
-foreach r a b
-  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let vl$r$i = v(x$r{$i}.s)
-  end
-end
-alter vdd = $&vsup
-foreach r a b
-  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alter rt$r$i = 1e15
-  end
-end
-alter rts1 = 1e15
-alter rts0 = 1e15
-tran 100p 78n
-* read windows: rising edge to 2 ns after the falling edge
-let wa = (time ge 44e-9) and (time le 56e-9)
-let wb = ((time ge 24e-9) and (time le 36e-9)) or ((time ge 64e-9) and (time le 76e-9))
-* receiver outputs late in each high phase: 0 (row B), 1 (row A), 0 (row B)
-let wq0 = ((time ge 33e-9) and (time le 33.5e-9)) or ((time ge 73e-9) and (time le 73.5e-9))
-let wq1 = (time ge 53e-9) and (time le 53.5e-9)
-let last = length(time) - 1
-let vfin = v(vdda)[last]
-let margin1 = 10
-let margin0 = 10
-let flips = 0
-let read_errors = 0
-foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let sl = (op1.vha$i - op2.vla$i)/(op1.vdda_hi - op2.vdda_lo)
-  let d = v(xa{$i}.s) - (op1.vha$i + sl*(v(vdda) - op1.vdda_hi))
-  let m = vecmin(d*wa + 10*(1 - wa))
-  if m < margin1
-    let margin1 = m
-  end
-  let sl = (op1.vhb$i - op2.vlb$i)/(op1.vdda_hi - op2.vdda_lo)
-  let d = (op1.vhb$i + sl*(v(vdda) - op1.vdda_hi)) - v(xb{$i}.s)
-  let m = vecmin(d*wb + 10*(1 - wb))
-  if m < margin0
-    let margin0 = m
-  end
-  let qq = v(q$i)
-  if vecmax(qq*wq0) > vsup/2
-    let read_errors = read_errors + 1
-  end
-  if vecmin(qq*wq1 + 10*(1 - wq1)) < vsup/2
-    let read_errors = read_errors + 1
-  end
-  let sfa = v(xa{$i}.s)
-  let sfb = v(xb{$i}.s)
-  if sfa[last] < vfin/2
-    let flips = flips + 1
-  end
-  if sfb[last] > vfin/2
-    let flips = flips + 1
-  end
-end
-* the rule cells stand still from 2 ns on
-let ws = time ge 2e-9
-let static1_mv = 1000*vecmin((v(xs1.q) - op1.vms1)*ws + 10*(1 - ws))
-let static0_mv = 1000*vecmin((op1.vms0 - v(xs0.q))*ws + 10*(1 - ws))
-let margin1_mv = 1000*margin1
-let margin0_mv = 1000*margin0
-let margin_mv = margin1_mv
-if margin0_mv < margin1_mv
-  let margin_mv = margin0_mv
-end
-let droop_mv = 1000*vecmax((v(vdd) - v(vdda))*wa)
-print flips margin_mv margin1_mv margin0_mv droop_mv read_errors static1_mv static0_mv
+.include measure/disturb.ctl
 .endc

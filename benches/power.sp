@@ -77,22 +77,11 @@ XLQ13 ql13 q13 vdd 0 sg13g2_buf_1
 XLQ14 ql14 q14 vdd 0 sg13g2_buf_1
 XLQ15 ql15 q15 vdd 0 sg13g2_buf_1
 
-.save v(clk) v(q0) v(q1) i(VDDM)
+.save v(clk) v(vddm) v(q0) v(q1) i(VDDM)
 .tran 0.5n 204n
 
-* eight cycles from the edge at 44 ns
-.meas tran supply_current avg i(VDDM) from=44n to=204n
-.meas tran power_uw param='-supply_current*vdd*1e6'
-
-* read data of bits 0 and 1, after each measured read
-.meas tran q0_read1 find v(q0) at=74n
-.meas tran q1_read1 find v(q1) at=74n
-.meas tran q0_read2 find v(q0) at=114n
-.meas tran q1_read2 find v(q1) at=114n
-.meas tran q0_read3 find v(q0) at=154n
-.meas tran q1_read3 find v(q1) at=154n
-.meas tran q0_read4 find v(q0) at=194n
-.meas tran q1_read4 find v(q1) at=194n
-.meas tran read_errors param='(q0_read1 < vdd/2) + (q1_read1 > vdd/2) + (q0_read2 > vdd/2) + (q1_read2 < vdd/2) + (q0_read3 < vdd/2) + (q1_read3 > vdd/2) + (q0_read4 > vdd/2) + (q1_read4 < vdd/2)'
-
+.control
+run
+.include measure/power.ctl
+.endc
 .end

@@ -56,7 +56,7 @@ XLOAD15 out15 q15 vdd 0 sg13g2_buf_1
 .ic v(xdut.xarray.x0_0.s)=0 v(xdut.xarray.x0_1.s)=0 v(xdut.xarray.x0_2.s)=0 v(xdut.xarray.x0_3.s)=0 v(xdut.xarray.x0_4.s)=0 v(xdut.xarray.x0_5.s)=0 v(xdut.xarray.x0_6.s)=0 v(xdut.xarray.x0_7.s)=0 v(xdut.xarray.x0_8.s)=0 v(xdut.xarray.x0_9.s)=0 v(xdut.xarray.x0_10.s)=0 v(xdut.xarray.x0_11.s)=0 v(xdut.xarray.x0_12.s)=0 v(xdut.xarray.x0_13.s)=0 v(xdut.xarray.x0_14.s)=0 v(xdut.xarray.x0_15.s)=0
 .ic v(xdut.xarray.x1_15.s)=0 v(xdut.xarray.x2_15.s)=0 v(xdut.xarray.x3_15.s)=0 v(xdut.xarray.x4_15.s)=0 v(xdut.xarray.x5_15.s)=0 v(xdut.xarray.x6_15.s)=0 v(xdut.xarray.x7_15.s)=0 v(xdut.xarray.x8_15.s)=0 v(xdut.xarray.x9_15.s)=0 v(xdut.xarray.x10_15.s)=0 v(xdut.xarray.x11_15.s)=0 v(xdut.xarray.x12_15.s)=0 v(xdut.xarray.x13_15.s)=0 v(xdut.xarray.x14_15.s)=0
 
-.save v(clk) v(sleep) v(xdut.sleepl) v(xdut.vdda) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+.save v(vdd) v(clk) v(sleep) v(xdut.sleepl) v(xdut.vdda) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .tran 0.1n 177n
 
 .control
@@ -82,6 +82,9 @@ print sleep_after_fall_ns release_lead_ns
 * read of row 15 after the wake, and its cells at the end
 meas tran release when v(xdut.sleepl)=$&half fall=1
 meas tran vdda_edge find v(xdut.vdda) at=$&readedge
+let nearly = v(vdd)[0] * 0.95
+meas tran recovered when v(xdut.vdda)=$&nearly rise=1 from=$&release
+let vdda_recover_ns = (recovered - release) * 1e9
 let last = 0
 let read_errors = 0
 let flips = 0
@@ -99,7 +102,7 @@ while bit < 16
   let bit = bit + 1
 end
 let vdda_edge_mv = vdda_edge * 1e3
-print read_errors flips vdda_edge_mv
+print read_errors flips vdda_edge_mv vdda_recover_ns
 
 * wake-up time, only for a correct read
 if read_errors + flips = 0

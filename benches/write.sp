@@ -64,19 +64,11 @@ XCELL14 wbl rbl wwl_off wwlb_off rwl_off rwlb_off vdd vdd 0 cell
 XCELL15 wbl rbl wwl wwlb rwl rwlb vdd vdd 0 cell
 XCRBL rbl 0 cparasitic c=10f
 
-.save v(wwl) v(xcell15.s) v(xcell15.q)
+.save v(vdd) v(wwl) v(xcell15.s) v(xcell15.q)
 .tran 0.5n 52n
 
-* write of 1 over 0, wordline rises at 22 ns
-.meas tran s_one trig v(wwl) val='vdd/2' td=20n rise=1 targ v(xcell15.s) val='0.9*vdd' td=20n rise=1
-.meas tran q_one trig v(wwl) val='vdd/2' td=20n rise=1 targ v(xcell15.q) val='0.9*vdd' td=20n rise=1
-
-* write of 0 over 1, wordline rises at 42 ns
-.meas tran s_zero trig v(wwl) val='vdd/2' td=40n rise=1 targ v(xcell15.s) val='0.1*vdd' td=40n fall=1
-.meas tran q_zero trig v(wwl) val='vdd/2' td=40n rise=1 targ v(xcell15.q) val='0.1*vdd' td=40n fall=1
-
-.meas tran write_one_ns param='max(s_one,q_one)*1e9'
-.meas tran write_zero_ns param='max(s_zero,q_zero)*1e9'
-.meas tran write_ns param='max(write_one_ns,write_zero_ns)'
-
+.control
+run
+.include measure/write.ctl
+.endc
 .end

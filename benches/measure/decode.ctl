@@ -1,7 +1,7 @@
 * Decode check, wordline pairs against the address
 
 * threshold from the supply of this corner
-meas tran supply find v(vdd) at=1n
+meas tran supply find v(vdd) at=2n
 let half = supply / 2
 
 * judge each cycle from its rising edge to the next, so a glitch after the falling edge counts

@@ -1,7 +1,7 @@
 * Pattern check, bit errors and slowest Q settling
 
 * threshold from the supply of this corner
-meas tran supply find v(vdd) at=1n
+meas tran supply find v(vdd) at=2n
 let half = supply / 2
 
 * expected words of the four reads, bit 0 first

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the synthetic cases of the pattern and decode measurements."""
+"""Types out the synthetic cases of the benches' measurements."""
 
 import pathlib
 
@@ -81,6 +81,83 @@ def decode_case(name, title, expects, alias=None, glitch=None, drop=None):
     (HERE / f"{name}.sp").write_text("\n".join(lines))
 
 
+# access: reads of 1 after 0 at rising edge 4 and of 0 after 1 at edge 5
+def access_case(name, title, expects, rise=None, fall=None, extra=None, swapped=None, drop=None):
+    """rise and fall map a bit to its delay in ns, 1.30 and 1.10 unless given; extra adds
+    (ns after the first read edge, level) to a bit; the swapped bit falls at the read of 1."""
+    lines = [HEADER.format(title=title, measure="access")]
+    lines += [f"* expect: {line}" for line in expects]
+    lines += ["", CLOCK]
+    for bit in range(16):
+        one, zero = (0.0, SUPPLY) if bit == swapped else (SUPPLY, 0.0)
+        changes = [(edge(4) + (rise or {}).get(bit, 1.30), one), (edge(5) + (fall or {}).get(bit, 1.10), zero)]
+        changes += [(edge(4) + time, level) for time, level in (extra or {}).get(bit, [])]
+        if f"q{bit}" != drop:
+            lines.append(f"VQ{bit} q{bit} 0 {pwl(changes, zero)}")
+
+    # read wordline pair of row 15, opening 30 ps apart and closing -20 ps apart
+    wordlines = {"rwl15": (pwl([(edge(4) + 0.5, SUPPLY), (edge(4) + 10.5, 0.0)]), "VRWL"),
+                 "rwlb15": (pwl([(edge(4) + 0.53, 0.0), (edge(4) + 10.48, SUPPLY)], SUPPLY), "VRWLB")}
+    lines += ["", ".subckt wordlines"]
+    lines += [f"{source} {node} 0 {wave}" for node, (wave, source) in wordlines.items() if node != drop]
+    lines += [".ends", "XDUT wordlines", ".tran 10p 95n", ".end", ""]
+    (HERE / f"{name}.sp").write_text("\n".join(lines))
+
+
+# write: wordline rises at 22.3 and 42.3 ns; S and Q write 1 over 0, then 0 over 1
+WORDLINE = (22.3, 42.3)
+
+
+def settle(times, start=0.0):
+    """Ramps of 0.5 ns, each crossing 90 % of its swing at (time in ns, level)."""
+    points, level = [f"0 {start}"], start
+    for time, new in times:
+        points += [f"{time - 0.45:.4f}n {level}", f"{time + 0.05:.4f}n {new}"]
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def write_case(name, title, expects, one, zero, extra=None, drop=None):
+    """one and zero map s and q to their settling in ns after the wordline; extra adds ramps to a node."""
+    lines = [HEADER.format(title=title, measure="write")]
+    lines += [f"* expect: {line}" for line in expects]
+    lines += ["", "VDD vdd 0 1.2"]
+    lines.append("VWWL wwl 0 " + pwl([(WORDLINE[0], SUPPLY), (WORDLINE[0] + 9.9, 0.0),
+                                       (WORDLINE[1], SUPPLY), (WORDLINE[1] + 9.9, 0.0)]))
+    lines += ["", ".subckt storage"]
+    for node in ("s", "q"):
+        times = [(WORDLINE[0] + one[node], SUPPLY), (WORDLINE[1] + zero[node], 0.0)]
+        times = sorted(times + (extra or {}).get(node, []))
+        if node != drop:
+            lines.append(f"V{node.upper()} {node} 0 {settle(times)}")
+    lines += [".ends", "XCELL15 storage", ".tran 10p 53n", ".end", ""]
+    (HERE / f"{name}.sp").write_text("\n".join(lines))
+
+
+# power: measured reads at 64, 104, 144 and 184 ns expect 0x5555, 0xAAAA, 0x5555, 0xAAAA
+def power_case(name, title, expects, wrong=(), drop=None, supply_name="VDDM"):
+    """wrong holds (read, bit) that read the other value, reads from 1."""
+    lines = [HEADER.format(title=title, measure="power")]
+    lines += [f"* expect: {line}" for line in expects]
+
+    # 1.08 V supply, 300 uA outside the window and 50 uA inside it
+    lines += ["", f"{supply_name} vddm 0 1.08", "ILOAD vddm 0 pwl(0 300u 43.9n 300u 44n 50u 204n 50u 204.1n 300u)"]
+    for bit in range(2):
+        changes, level = [], 0.0
+        for read in range(1, 5):
+            value = (0x5555 if read % 2 else 0xAAAA) >> bit & 1
+            if (read, bit) in wrong:
+                value ^= 1
+            new = 1.08 * value
+            if new != level:
+                changes.append((24 + 40 * read + 1.0, new))
+                level = new
+        if bit != drop:
+            lines.append(f"VQ{bit} q{bit} 0 {pwl(changes)}")
+    lines += [".tran 100p 210n", ".end", ""]
+    (HERE / f"{name}.sp").write_text("\n".join(lines))
+
+
 def main():
     pattern_case("pattern_clean", "Pattern check, every bit right, 2 ns settling",
                  ["errors 0 0.1", "settle_ns 2.0 0.02"])
@@ -101,6 +178,51 @@ def main():
     decode_case("decode_large_glitch", "Decode check, unselected read wordline glitches to 0.8 V",
                 ["errors 1 0.1", "unselected_mv 800 5"], glitch=(10, 7, 0.8))
     decode_case("decode_missing_line", "Decode check, one wordline missing", ["fail"], drop="wwlb3")
+
+    access_case("access_clean", "Access check, every bit 1.30 ns rising and 1.10 ns falling",
+                ["access_rise_ns 1.30 0.01", "access_fall_ns 1.10 0.01", "access_ns 1.30 0.01",
+                 "rwl_open_skew_ps 30 2", "rwl_close_skew_ps -20 2"])
+    access_case("access_rise_worse", "Access check, bit 0 slowest rising and bit 15 slowest falling",
+                ["access_rise_ns 1.90 0.01", "access_fall_ns 1.50 0.01", "access_ns 1.90 0.01"],
+                rise={0: 1.90, 9: 1.60}, fall={15: 1.50, 4: 1.40})
+    access_case("access_fall_worse", "Access check, bit 15 slowest rising and bit 0 slowest falling",
+                ["access_rise_ns 1.70 0.01", "access_fall_ns 2.20 0.01", "access_ns 2.20 0.01"],
+                rise={15: 1.70, 6: 1.50}, fall={0: 2.20, 11: 1.80})
+    access_case("access_glitch", "Access check, bit 5 rises at 1.0 ns, falls back and settles at 2.4 ns",
+                ["access_rise_ns 2.40 0.01", "access_fall_ns 1.10 0.01", "access_ns 2.40 0.01"],
+                rise={5: 2.40}, extra={5: [(1.00, SUPPLY), (1.60, 0.0)]})
+    access_case("access_swapped_bit", "Access check, bit 7 falls at the read of 1 and rises at the read of 0",
+                ["fail"], swapped=7)
+    access_case("access_bit_falls_back", "Access check, bit 3 rises at 1.3 ns and falls back at 2.0 ns", ["fail"],
+                extra={3: [(2.00, 0.0)]})
+    access_case("access_missing_output", "Access check, one output missing", ["fail"], drop="q15")
+    access_case("access_missing_wordline", "Access check, read wordline complement missing", ["fail"], drop="rwlb15")
+
+    write_case("write_one_worse", "Write check, Q slower in the write of 1, S slower in the write of 0",
+               ["s_one 1.0e-9 1e-11", "q_one 1.4e-9 1e-11", "s_zero 1.2e-9 1e-11", "q_zero 0.8e-9 1e-11",
+                "write_one_ns 1.40 0.01", "write_zero_ns 1.20 0.01", "write_ns 1.40 0.01"],
+               one={"s": 1.0, "q": 1.4}, zero={"s": 1.2, "q": 0.8})
+    write_case("write_zero_worse", "Write check, S slower in the write of 1, Q slower in the write of 0",
+               ["write_one_ns 1.60 0.01", "write_zero_ns 2.30 0.01", "write_ns 2.30 0.01"],
+               one={"s": 1.6, "q": 1.1}, zero={"s": 0.9, "q": 2.3})
+    write_case("write_q_bounces", "Write check, Q reaches 90 % at 0.9 ns, falls back and settles at 2.1 ns",
+               ["q_one 2.1e-9 1e-11", "write_one_ns 2.10 0.01", "write_ns 2.10 0.01"],
+               one={"s": 1.0, "q": 0.9}, zero={"s": 1.0, "q": 1.0},
+               extra={"q": [(WORDLINE[0] + 1.6, 0.0), (WORDLINE[0] + 2.1, SUPPLY)]})
+    write_case("write_q_falls_back", "Write check, Q reaches 90 % at 1.0 ns and falls back at 3.0 ns", ["fail"],
+               one={"s": 1.0, "q": 1.0}, zero={"s": 1.0, "q": 1.0}, extra={"q": [(WORDLINE[0] + 3.0, 0.0)]})
+    write_case("write_not_flipped", "Write check, Q keeps its 1 through the write of 0", ["fail"],
+               one={"s": 1.0, "q": 1.0}, zero={"s": 1.0, "q": 12.0})
+    write_case("write_missing_node", "Write check, storage node S missing", ["fail"],
+               one={"s": 1.0, "q": 1.0}, zero={"s": 1.0, "q": 1.0}, drop="s")
+
+    power_case("power_clean", "Power check, 50 uA at 1.08 V over the window, every read right",
+               ["power_uw 54.0 0.1", "read_errors 0 0.1"])
+    power_case("power_read_errors", "Power check, bit 0 wrong in the first read and bit 1 in the last",
+               ["power_uw 54.0 0.1", "read_errors 2 0.1"], wrong=[(1, 0), (4, 1)])
+    power_case("power_missing_output", "Power check, bit 1 missing", ["fail"], drop=1)
+    power_case("power_missing_supply", "Power check, macro supply source renamed", ["fail"], supply_name="VDDX")
+
     for path in sorted(HERE.glob("*.sp")):
         print(f"make_cases: {path.name}")
 

@@ -1,0 +1,77 @@
+* Read disturb, trip-point followers
+
+* supply of this corner
+.csparam vsup={vdd}
+
+* Tie each cell's S to a copy of its SB through 1 mOhm, so that the DC runs
+* before the transient settle S = SB at the trip point of inverter 1. The
+* measurement sets the resistors to 1e15 Ohm before the transient.
+ETA0 eta0 0 xa0.sb 0 1
+RTA0 eta0 xa0.s 1m
+ETA1 eta1 0 xa1.sb 0 1
+RTA1 eta1 xa1.s 1m
+ETA2 eta2 0 xa2.sb 0 1
+RTA2 eta2 xa2.s 1m
+ETA3 eta3 0 xa3.sb 0 1
+RTA3 eta3 xa3.s 1m
+ETA4 eta4 0 xa4.sb 0 1
+RTA4 eta4 xa4.s 1m
+ETA5 eta5 0 xa5.sb 0 1
+RTA5 eta5 xa5.s 1m
+ETA6 eta6 0 xa6.sb 0 1
+RTA6 eta6 xa6.s 1m
+ETA7 eta7 0 xa7.sb 0 1
+RTA7 eta7 xa7.s 1m
+ETA8 eta8 0 xa8.sb 0 1
+RTA8 eta8 xa8.s 1m
+ETA9 eta9 0 xa9.sb 0 1
+RTA9 eta9 xa9.s 1m
+ETA10 eta10 0 xa10.sb 0 1
+RTA10 eta10 xa10.s 1m
+ETA11 eta11 0 xa11.sb 0 1
+RTA11 eta11 xa11.s 1m
+ETA12 eta12 0 xa12.sb 0 1
+RTA12 eta12 xa12.s 1m
+ETA13 eta13 0 xa13.sb 0 1
+RTA13 eta13 xa13.s 1m
+ETA14 eta14 0 xa14.sb 0 1
+RTA14 eta14 xa14.s 1m
+ETA15 eta15 0 xa15.sb 0 1
+RTA15 eta15 xa15.s 1m
+ETB0 etb0 0 xb0.sb 0 1
+RTB0 etb0 xb0.s 1m
+ETB1 etb1 0 xb1.sb 0 1
+RTB1 etb1 xb1.s 1m
+ETB2 etb2 0 xb2.sb 0 1
+RTB2 etb2 xb2.s 1m
+ETB3 etb3 0 xb3.sb 0 1
+RTB3 etb3 xb3.s 1m
+ETB4 etb4 0 xb4.sb 0 1
+RTB4 etb4 xb4.s 1m
+ETB5 etb5 0 xb5.sb 0 1
+RTB5 etb5 xb5.s 1m
+ETB6 etb6 0 xb6.sb 0 1
+RTB6 etb6 xb6.s 1m
+ETB7 etb7 0 xb7.sb 0 1
+RTB7 etb7 xb7.s 1m
+ETB8 etb8 0 xb8.sb 0 1
+RTB8 etb8 xb8.s 1m
+ETB9 etb9 0 xb9.sb 0 1
+RTB9 etb9 xb9.s 1m
+ETB10 etb10 0 xb10.sb 0 1
+RTB10 etb10 xb10.s 1m
+ETB11 etb11 0 xb11.sb 0 1
+RTB11 etb11 xb11.s 1m
+ETB12 etb12 0 xb12.sb 0 1
+RTB12 etb12 xb12.s 1m
+ETB13 etb13 0 xb13.sb 0 1
+RTB13 etb13 xb13.s 1m
+ETB14 etb14 0 xb14.sb 0 1
+RTB14 etb14 xb14.s 1m
+ETB15 etb15 0 xb15.sb 0 1
+RTB15 etb15 xb15.s 1m
+ETS1 ets1 0 xs1.sb 0 1
+RTS1 ets1 xs1.s 1m
+ETS0 ets0 0 xs0.sb 0 1
+RTS0 ets0 xs0.s 1m
+

@@ -14,3 +14,38 @@ after it. The data latches were still open when the next word arrived.
 The NOR of control now takes the CLK pin itself, with a pull-down four times
 stronger, so the data latches close within two stages of the edge, as the
 address latches do.
+
+## Read of 1 came too close to the trip point (disturb bench, fs)
+
+With a 0.7 um pull-up in inverter 2 (4.7 times the read NMOS), Q stayed only
+166 mV above inverter 1's trip point in the worst of 40 samples at fs, with
+RBL held at 0 V and the read gate on. The rule asks for 200 mV. The read NMOS
+and PMOS together sink more than the pull-up sources once mismatch weakens it.
+The pull-up is now 1.0 um, and the worst sample sits 309 mV above the trip
+point.
+
+## Stored 1 leaked too much at VDD 1.08 V (cell leakage check, ff, 85 C)
+
+With a 0.3 um PMOS in inverter 1, a cell storing 1 drew 1.58 nA from the
+0.75 V rail at VDD 1.08 V, over the 1.45 nA share of a cell. The n-well sits on
+VDD, so at 1.08 V the PMOS is back-biased by only 0.33 V. The PMOS is now at
+minimum width, which gives 1.40 nA. Its matching did not measurably change
+the hold margin.
+
+## Read and write wordline pairs were 40 ps apart (access bench, tt)
+
+RWLB went through one more inverter than RWL, so the pair opened about 40 ps
+apart against the 20 ps target, and the write pair by 43 ps. An always-on
+transmission gate now stands in for the extra inverter ahead of RWL and WWL,
+and the middle inverter of the complement path is skewed high, so both edges
+of both pairs match within 11 ps at every corner tried. The replica of the
+write wordline in control got the same gate, so the data latches still open
+after the real wordline has fallen.
+
+## No operating point at ss, -20 C (access bench)
+
+The critical-path netlist found no operating point at ss and -20 C. Gmin
+stepping, source stepping and the transient fallback all failed, with NaN on
+many nodes. The supplies now ramp from 0 V over 1 ns while the input
+flip-flops are held in reset until 2 ns, so the transient starts from a
+trivial operating point.
