@@ -2,7 +2,9 @@
 .include ../circuits/havloop.sp
 
 * release lead, SLEEP falling at the pin to the read edge
-.param lead=3n
+* The shortest lead that still wakes the macro for that edge is about 0.1 ns (ss at
+* -20 C, fs at 85 C), so 0.5 ns is the worst legal phase.
+.param lead=0.5n
 
 * supplies
 VDD vdd 0 {vdd}
@@ -21,11 +23,12 @@ XFA a clk high reset vdd 0 sg13g2_dfrbpq_1
 XFWE we clk wenext reset vdd 0 sg13g2_dfrbpq_1
 XFD d clk dnext reset vdd 0 sg13g2_dfrbpq_1
 
-* SLEEP flop on its own launch clock, the first edge about 0.1 ns after the macro
-* sees CLK fall at 35 ns, the second edge lead before the read edge at 165 ns
+* SLEEP flop on its own launch clock, rising about 0.1 ns after the macro sees CLK fall
+* at 35 ns and falling lead before it sees CLK rise at 165 ns
+* The edges are early by the flop's clock-to-Q less the clock buffer delay (67 ps at tt).
 VSLEEP sleepnext 0 pwl 0 {vdd} 100n {vdd} 100.05n 0
-VSCLK sleepclk 0 pwl 0 0 34.92n 0 34.97n {vdd} 60n {vdd} 60.05n 0
-+ {164.88n-lead} 0 {164.93n-lead} {vdd}
+VSCLK sleepclk 0 pwl 0 0 35.02n 0 35.07n {vdd} 60n {vdd} 60.05n 0
++ {164.933n-lead} 0 {164.983n-lead} {vdd}
 XFS sleep sleepclk sleepnext reset vdd 0 sg13g2_dfrbpq_1
 
 * macro, critical path with the array's VDDA load

@@ -7,6 +7,8 @@ cd "$(dirname "$0")/.."
 #   * measure: NAME            benches/measure/NAME.ctl runs after the case's transient
 #   * expect: FIGURE VALUE TOL the figure must lie within TOL of VALUE
 #   * expect: fail             the measurement must fail (an ngspice error or no figure)
+#   * analyses: own            the measurement runs its own analyses, so no run is added
+# benches/measure/NAME.cir, where it exists, goes into the case's netlist.
 # A case listed in tests/cases/misses.txt is reported but does not fail the run.
 
 mkdir -p build/tests
@@ -26,7 +28,11 @@ for case in tests/cases/*.sp; do
     echo "measures: $name names no measurement that exists"
     failed=$((failed + 1)); status=1; continue
   fi
-  { grep -v -i '^\.end *$' "$case"; printf '.control\nrun\n'; cat "benches/measure/$measure.ctl"; printf '.endc\n.end\n'; } > "$deck"
+  { grep -v -i '^\.end *$' "$case"
+    [ ! -f "benches/measure/$measure.cir" ] || cat "benches/measure/$measure.cir"
+    printf '.control\n'
+    grep -q '^\* analyses: own' "$case" || printf 'run\n'
+    cat "benches/measure/$measure.ctl"; printf '.endc\n.end\n'; } > "$deck"
 
   # run it
   timeout 300 ngspice -b "$deck" > "$log" 2>&1
@@ -37,7 +43,7 @@ for case in tests/cases/*.sp; do
   verdict=pass
   why=""
   if grep -q '^\* expect: fail' "$case"; then
-    if [ $code -eq 0 ] && [ -z "$broken" ] && ! grep -q -i 'error' "$log"; then
+    if [ $code -eq 0 ] && [ -z "$broken" ] && [ "$(grep -i 'error' "$log" | grep -c -v -E '^[a-z_0-9]+ = ')" -eq 0 ]; then
       verdict=fail; why="the measurement did not fail"
     fi
   else

@@ -11,15 +11,17 @@
 * v = (S + SB)/sqrt2. The sweep sets u and the B sources solve for the v that
 * lies on the curve. Both curves are monotone, so a square nested in a lobe
 * has its diagonal along v and its side is |vA - vB|/sqrt2 at some u.
+
+* pass the rail to the sweeps, and place the sweep source
 .csparam vr={vret}
 Vu u 0 0
 
-* curve A, S forced
+* force S and solve for SB, curve A
 BSA fa 0 V = (v(u) + v(va))/sqrt(2)
 RA fa xdut.s 1m
 BVA va 0 V = sqrt(2)*v(xdut.sb) + v(u)
 
-* curve B, SB let go until the second sweep
+* force SB in the second sweep and solve for S, curve B
 BSB fb 0 V = (v(vb) - v(u))/sqrt(2)
 RB fb xdut.sb 1e15
 BVB vb 0 V = sqrt(2)*v(xdut.s) - v(u)

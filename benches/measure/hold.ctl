@@ -1,20 +1,21 @@
 * Hold margin, largest square in each lobe
 
 * Sweep u from beyond the stable point S = 0 to beyond S = VDDA in 1 mV
-* steps, so that every crossing of the curves lies inside the sweep. The
-* forcing resistors swap between the sweeps (1 mOhm forces, 1e15 Ohm lets go).
+* steps, so that every crossing of the curves lies inside the sweep.
 let ulim = vr/sqrt(2) + 0.05
 let ustep = 0.001
+
+* draw curve A, then swap the forcing and draw curve B
 dc vu -$&ulim $&ulim $&ustep
 alter ra = 1e15
 alter rb = 1m
 dc vu -$&ulim $&ulim $&ustep
 let d = (dc1.v(va) - dc2.v(vb))/sqrt(2)
 
-* Check that each sweep moved its forced node across the rail and that the
-* other node answered with at least half a swing. A node name that misses the
-* cell leaves the forcing resistor alone on a floating node, and the curves
-* then close every lobe, so the figures stay unset rather than print 0.
+* Leave the figures unset unless each sweep moved its forced node across the
+* rail and the other node answered with at least half a swing. A node name
+* that misses the cell leaves a forcing resistor on a floating node, which
+* closes every lobe and would print a margin of 0.
 let s_a = (dc1.v(va) + dc1.v(u))/sqrt(2)
 let sb_a = (dc1.v(va) - dc1.v(u))/sqrt(2)
 let s_b = (dc2.v(vb) + dc2.v(u))/sqrt(2)
@@ -60,7 +61,7 @@ while k < n
   let k = k + 1
 end
 
-* smaller lobe
+* report the smaller lobe as the margin
 if forced and answered
   let snm_s0_mv = 1000*lobe0
   let snm_s1_mv = 1000*lobe1
