@@ -4,17 +4,22 @@ PYTHON ?= python3
 CONFIG := signoff/havloop.toml
 CORNER ?= tt
 
-.PHONY: all netlists check-netlists pattern bench test signoff clean
+.PHONY: all netlists cases check-generated pattern bench test signoff clean
 
-all: netlists
+all: netlists cases
 
 # type out the regular netlists
 netlists:
 	$(PYTHON) circuits/generate.py
 
-# the committed netlists must be what the generator writes
-check-netlists: netlists
-	git diff --exit-code -- circuits/
+# type out the synthetic cases of the measurement tests
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON) tests/cases/make_cell_cases.py
+
+# the committed netlists and cases must be what the generators write
+check-generated: netlists cases
+	git diff --exit-code -- circuits/ tests/cases/
 
 # one bench at one corner, for example: make bench BENCH=access CORNER=ss
 bench:
@@ -24,10 +29,10 @@ pattern:
 	signoff sim $(CONFIG) pattern --corner $(CORNER)
 
 # the whole sign-off, as CI runs it
-signoff: check-netlists
+signoff: check-generated
 	tests/signoff.sh $(CONFIG)
 
-test: check-netlists
+test: check-generated
 	tests/measures.sh
 	tests/signoff.sh $(CONFIG)
 

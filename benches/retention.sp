@@ -108,6 +108,7 @@ while stored > -1
     let row = row + 1
   end
   run
+  rusage time
 
   * current from VRET and rail level in sleep
   meas tran iretavg avg i(VRET) from=10n to=20n

@@ -71,6 +71,7 @@ while col < 16
   let col = col + 1
 end
 run
+rusage time
 
 * phases of SLEEP at the pin against CLK
 let half = v(vdd)[0] / 2

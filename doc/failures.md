@@ -49,3 +49,19 @@ stepping, source stepping and the transient fallback all failed, with NaN on
 many nodes. The supplies now ramp from 0 V over 1 ns while the input
 flip-flops are held in reset until 2 ns, so the transient starts from a
 trivial operating point.
+
+## NMOS decoupling leaked from the retention rail (retention check, ff, 85 C)
+
+Four 10 um by 10 um NMOS gates on VDDA drew 71 nA of gate leakage from VRET
+at ff, 85 C and 0.75 V, against about 30 nA for the switch and the clamps.
+The decoupling is now seven PMOS (20 um wide, 2 um long, gate on VSS, well on
+VDD), about 3.7 pF, which leak about 11 nA. The 2 um fingers keep the channel
+time constant near 65 ps, where 10 um fingers gave about 1.6 ns.
+
+## Preset cells flipped before the retention run started (retention bench)
+
+With `.nodeset` presets the operating point lost them under source and gmin
+stepping, and every cell flipped. `.ic` on 512 nodes of two macros made each
+iteration of the operating point take about 0.7 s. The bench now runs one
+macro at a time, with `.ic` only on the node of each cell that sits at
+ground.
