@@ -1,8 +1,7 @@
 havloop read disturb: a row of 0xFFFF read onto RBLs at 0 V, then a row of 0x0000 onto RBLs at VDD
-* What it shows (architecture.md, cell sizing rules; design review finding 1
-* and 4): a read of 1 into a low read bitline, and a read of 0 into a high
-* one, leave every cell of the row as it was, with the row's VDDA fed through
-* the macro's power switch so that the 0xFFFF read sags the array rail.
+* A read of 1 into a low read bitline, and a read of 0 into a high one, must
+* leave every cell of the row as it was. VDDA comes through the macro's power
+* switch, so the 0xFFFF read also sags the array rail.
 *
 * Two rows of 16 cells in transistors share the 16 read bitlines: row A holds
 * 0xFFFF and row B 0x0000 (preset by .ic; every RBL starts at 0 V). Reads:
@@ -31,6 +30,11 @@ havloop read disturb: a row of 0xFFFF read onto RBLs at 0 V, then a row of 0x000
 *              the opposite rail: Q - Vm for a stored 1 with RBL at 0 V, and
 *              Vm - Q for a stored 0 with RBL at VDD, in mV (the rule asks
 *              200 mV or more, at fs for the 1 and at sf for the 0)
+* 1 TOhm from every node to ground, so the operating point converges at ss and
+* -20 C, where gmin and source stepping both fail. It adds 1 pA a volt, far
+* below the leakage of any cell.
+.options rshunt=1e12
+
 * supplies: SLEEP low, so the active switch feeds VDDA from VDD
 VDD vdd 0 {vdd}
 VRET vret 0 {vret}

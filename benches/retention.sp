@@ -77,90 +77,13 @@ XLOAD15 out15 q15 vdd 0 sg13g2_buf_1
 .ic v(xmacro.xarray.x15_0.s)=0 v(xmacro.xarray.x15_1.s)=0 v(xmacro.xarray.x15_2.s)=0 v(xmacro.xarray.x15_3.s)=0 v(xmacro.xarray.x15_4.s)=0 v(xmacro.xarray.x15_5.s)=0 v(xmacro.xarray.x15_6.s)=0 v(xmacro.xarray.x15_7.s)=0 v(xmacro.xarray.x15_8.s)=0 v(xmacro.xarray.x15_9.s)=0 v(xmacro.xarray.x15_10.s)=0 v(xmacro.xarray.x15_11.s)=0 v(xmacro.xarray.x15_12.s)=0 v(xmacro.xarray.x15_13.s)=0 v(xmacro.xarray.x15_14.s)=0 v(xmacro.xarray.x15_15.s)=0
 .endif
 
-.save i(VRET) v(vdd) v(vret) v(xmacro.vdda)
-
 * KLU cuts the time of each iteration on this netlist by a third
 .options klu
 .tran 0.5n 40n
 
+* The measurement reruns the deck once for each stored value.
 .control
-set worstcurrent = -1
-set worstrail = -1
-set flipcount = 0
-set worstmargin = 1
-
-* run once for each stored value
-let stored = 1
-while stored > -1
-  alterparam preset = $&stored
-  reset
-
-  * save every storage node
-  let row = 0
-  while row < 16
-    let col = 0
-    while col < 16
-      set r = "$&row"
-      set c = "$&col"
-      save xmacro.xarray.x{$r}_{$c}.s
-      let col = col + 1
-    end
-    let row = row + 1
-  end
-  run
-  rusage time
-
-  * current from VRET and rail level in sleep
-  meas tran iretavg avg i(VRET) from=10n to=20n
-  meas tran vddaavg avg v(xmacro.vdda) from=10n to=20n
-  meas tran vretavg avg v(vret) from=10n to=20n
-  let current = -iretavg * 1e9
-  let rail = (vretavg - vddaavg) * 1e3
-  print stored current rail
-  let worst = max($worstcurrent, current)
-  set worstcurrent = "$&worst"
-  let worst = max($worstrail, rail)
-  set worstrail = "$&worst"
-
-  * cells on the wrong side after the wake, and the closest S came to mid-rail in sleep
-  let half = v(vdd)[length(v(vdd)) - 1] / 2
-  let asleep = mean(time le 20n) * length(time) - 1
-  let flips = $flipcount
-  let margin = $worstmargin
-  let row = 0
-  while row < 16
-    let col = 0
-    while col < 16
-      set r = "$&row"
-      set c = "$&col"
-      let level = v(xmacro.xarray.x{$r}_{$c}.s)
-      let after = level[length(level) - 1]
-      if stored = 1
-        let margin = min(margin, level[asleep] - vddaavg / 2)
-        if after < half
-          let flips = flips + 1
-        end
-      else
-        let margin = min(margin, vddaavg / 2 - level[asleep])
-        if after > half
-          let flips = flips + 1
-        end
-      end
-      let col = col + 1
-    end
-    let row = row + 1
-  end
-  set flipcount = "$&flips"
-  set worstmargin = "$&margin"
-  let stored = stored - 1
-end
-
-* figures, the worse of the two runs
-let iret_na = $worstcurrent
-let vdda_drop_mv = $worstrail
-let flips = $flipcount
-let s_margin_mv = $worstmargin * 1e3
-print iret_na vdda_drop_mv flips s_margin_mv
+.include measure/retention.ctl
 .endc
 
 .end

@@ -1,18 +1,9 @@
 * havloop bit cell, ten transistors with feedback-loop isolation
-*
-* Sizes follow the cell sizing rules of architecture.md, checked on the
-* schematic with 40 mismatch samples (figures at the first cut):
-* - read disturb, in currents: with RBL held at the opposite rail and the read
-*   gate on, Q stays at least 0.2 V on its own side of inverter 1's trip point
-*   (read of 1 at fs: 316 mV worst; read of 0 at sf: 276 mV worst);
-* - retention leakage from the 0.75 V rail at ff, 85 C, WBL and RBL at 0 V,
-*   every wordline inactive: stored 1 1.34 nA (1.40 nA with VDD at 1.08 V),
-*   stored 0 0.70 nA (1.12 nA), against about 1.45 nA a cell;
-* - hold margin at 0.75 V: 253 mV worst at fs, 277 mV at sf.
-* Every device is at minimum length, since every one of them leaks in sleep
-* and a longer channel has a lower threshold in SG13G2.
 
 .subckt cell WBL RBL WWL WWLB RWL RWLB VDDA VNW VSS
+
+* Every device is at minimum length because every one of them leaks in sleep,
+* and a longer channel has a lower threshold in SG13G2.
 
 * inverter 1, storage node to its complement
 * NMOS at twice the minimum width for matching. The PMOS, which is off and
