@@ -16,6 +16,7 @@ netlists:
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 	$(PYTHON) tests/cases/make_cell_cases.py
+	$(PYTHON) tests/cases/make_power_cases.py
 
 # the committed netlists and cases must be what the generators write
 check-generated: netlists cases

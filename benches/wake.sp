@@ -6,9 +6,10 @@
 * -20 C, fs at 85 C), so 0.5 ns is the worst legal phase.
 .param lead=0.5n
 
-* supplies
-VDD vdd 0 {vdd}
-VRET vret 0 {vret}
+* Supplies. They ramp up from 0 V, because the operating point of this netlist
+* fails to converge at ss and -20 C, and the flops stay in reset until 2 ns.
+VDD vdd 0 pwl 0 0 1n {vdd}
+VRET vret 0 pwl 0 0 1n {vret}
 
 * clock, 50 MHz, rising at 5 ns and every 20 ns after
 VCLK clkin 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
@@ -16,8 +17,9 @@ XCLK clk clkin vdd 0 sg13g2_buf_4
 
 * Launch flops, reset to address 0, write and data 0. The cycles from 5 ns are:
 * write 0x0000 to row 0, read row 0, write 0xFFFF to row 15, five cycles
-* asleep, read row 15. WE is the Q_N of its flop, so it resets to a write.
-VRESET reset 0 pwl 0 0 1n 0 1.05n {vdd}
+* asleep, read row 15. The array powers up in no known state, so both rows are
+* written before they are read. WE is the Q_N of its flop, so it resets to a write.
+VRESET reset 0 pwl 0 0 2n 0 2.05n {vdd}
 VA anext 0 pwl 0 0 15n 0 15.05n {vdd}
 VRD readnext 0 pwl 0 {vdd} 15n {vdd} 15.05n 0 35n 0 35.05n {vdd}
 VD dnext 0 pwl 0 0 15n 0 15.05n {vdd} 35n {vdd} 35.05n 0
@@ -56,12 +58,6 @@ XLOAD12 out12 q12 vdd 0 sg13g2_buf_1
 XLOAD13 out13 q13 vdd 0 sg13g2_buf_1
 XLOAD14 out14 q14 vdd 0 sg13g2_buf_1
 XLOAD15 out15 q15 vdd 0 sg13g2_buf_1
-
-* Preset row 0 to ones, the power-up state that hides the wake read unless row 0 is
-* written first, and row 15 and column 15 to zeros.
-.ic v(xdut.xarray.x15_0.s)=0 v(xdut.xarray.x15_1.s)=0 v(xdut.xarray.x15_2.s)=0 v(xdut.xarray.x15_3.s)=0 v(xdut.xarray.x15_4.s)=0 v(xdut.xarray.x15_5.s)=0 v(xdut.xarray.x15_6.s)=0 v(xdut.xarray.x15_7.s)=0 v(xdut.xarray.x15_8.s)=0 v(xdut.xarray.x15_9.s)=0 v(xdut.xarray.x15_10.s)=0 v(xdut.xarray.x15_11.s)=0 v(xdut.xarray.x15_12.s)=0 v(xdut.xarray.x15_13.s)=0 v(xdut.xarray.x15_14.s)=0 v(xdut.xarray.x15_15.s)=0
-.ic v(xdut.xarray.x0_0.sb)=0 v(xdut.xarray.x0_1.sb)=0 v(xdut.xarray.x0_2.sb)=0 v(xdut.xarray.x0_3.sb)=0 v(xdut.xarray.x0_4.sb)=0 v(xdut.xarray.x0_5.sb)=0 v(xdut.xarray.x0_6.sb)=0 v(xdut.xarray.x0_7.sb)=0 v(xdut.xarray.x0_8.sb)=0 v(xdut.xarray.x0_9.sb)=0 v(xdut.xarray.x0_10.sb)=0 v(xdut.xarray.x0_11.sb)=0 v(xdut.xarray.x0_12.sb)=0 v(xdut.xarray.x0_13.sb)=0 v(xdut.xarray.x0_14.sb)=0 v(xdut.xarray.x0_15.sb)=0
-.ic v(xdut.xarray.x1_15.s)=0 v(xdut.xarray.x2_15.s)=0 v(xdut.xarray.x3_15.s)=0 v(xdut.xarray.x4_15.s)=0 v(xdut.xarray.x5_15.s)=0 v(xdut.xarray.x6_15.s)=0 v(xdut.xarray.x7_15.s)=0 v(xdut.xarray.x8_15.s)=0 v(xdut.xarray.x9_15.s)=0 v(xdut.xarray.x10_15.s)=0 v(xdut.xarray.x11_15.s)=0 v(xdut.xarray.x12_15.s)=0 v(xdut.xarray.x13_15.s)=0 v(xdut.xarray.x14_15.s)=0
 
 .save v(vdd) v(clk) v(sleep) v(xdut.sleepl) v(xdut.vdda) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .save v(xdut.xarray.x15_0.s) v(xdut.xarray.x15_1.s) v(xdut.xarray.x15_2.s) v(xdut.xarray.x15_3.s) v(xdut.xarray.x15_4.s) v(xdut.xarray.x15_5.s) v(xdut.xarray.x15_6.s) v(xdut.xarray.x15_7.s) v(xdut.xarray.x15_8.s) v(xdut.xarray.x15_9.s) v(xdut.xarray.x15_10.s) v(xdut.xarray.x15_11.s) v(xdut.xarray.x15_12.s) v(xdut.xarray.x15_13.s) v(xdut.xarray.x15_14.s) v(xdut.xarray.x15_15.s)

@@ -2,7 +2,8 @@
 
 * time SLEEP at the pin against CLK
 * The third fall of CLK ends the write of row 15, and the ninth rise reads it after the wake.
-let half = v(vdd)[0] / 2
+let supply = v(vdd)[length(v(vdd)) - 1]
+let half = supply / 2
 meas tran clockfall when v(clk)=$&half fall=3
 meas tran sleeprise when v(sleep)=$&half rise=1
 meas tran sleepfall when v(sleep)=$&half fall=1
@@ -14,7 +15,7 @@ print sleep_after_fall_ns release_lead_ns
 * measure the release and the recovery of VDDA
 meas tran release when v(xdut.sleepl)=$&half fall=1
 meas tran vdda_edge find v(xdut.vdda) at=$&readedge
-let nearly = v(vdd)[0] * 0.95
+let nearly = supply * 0.95
 meas tran recovered when v(xdut.vdda)=$&nearly rise=1 from=$&release
 let vdda_edge_mv = vdda_edge * 1e3
 let vdda_recover_ns = (recovered - release) * 1e9

@@ -48,9 +48,9 @@ def crossing(pairs, level, after):
     raise ValueError("no crossing")
 
 
-# wake: write row 0 at edge 1, read it at edge 2, write row 15 at edge 3, CLK
-# falls at 55.05 ns, sleep, read row 15 at edge 9; the latched SLEEP follows
-# the pin by 0.3 ns on entry and 0.2 ns on release
+# wake: VDD ramps up over 1 ns, row 0 is written at edge 1 and read at edge 2,
+# row 15 is written at edge 3, CLK falls at 55.05 ns, sleep, row 15 is read at
+# edge 9; the latched SLEEP follows the pin by 0.3 ns on entry and 0.2 ns on release
 FALL = edge(3) + 10.0
 READ = edge(9)
 
@@ -75,7 +75,8 @@ def wake_case(name, title, expects, after=0.1, lead=0.5, delays=None, stale=(), 
                    f"wake_ns {READ + slowest - release:.2f} 0.01"]
     lines = [header(title, "wake")]
     lines += [f"* expect: {line}" for line in expects]
-    lines += ["", CLOCK, "VSLEEP sleep 0 " + pwl([(enter, SUPPLY), (leave, 0.0)])]
+    lines += ["", CLOCK.replace("vdd 0 1.2", "vdd 0 pwl(0 0 1n 1.2)")]
+    lines.append("VSLEEP sleep 0 " + pwl([(enter, SUPPLY), (leave, 0.0)]))
 
     # draw the outputs, high from power-up until the read of row 0
     for bit in range(16):
