@@ -116,10 +116,13 @@ Cases of the second reading
      - SLEEP may fall just before a rising edge, and that edge reads the
        array before VDDA has recovered from the retention rail.
      - major
-     - A minimum time from SLEEP falling to the next rising CLK edge is part
-       of the port timing (see the datasheet parameters in the README).
-     - wake bench, which releases SLEEP at exactly that time before the read
-       edge.
+     - The read enable needs the latched SLEEP low, so a read can never start
+       before the switch releases. Simulation found that the first read is
+       correct and no cell flips for SLEEP falling as little as 0.03 to
+       0.07 ns before the edge (tt, ss at -20 C, fs at 85 C). The port timing
+       asks for 0.5 ns.
+     - wake bench, which releases SLEEP exactly 0.5 ns before the read edge
+       and reads 0xFFFF onto bitlines held low.
    * - 13
      - Rows 0, 5, 10 and 15 have A[3:2] equal to A[1:0], so the pattern
        cannot see a decoder that ignores half of the address.

@@ -48,9 +48,20 @@ RESULTS_TABLE
 All inputs share one setup and one hold time to the rising edge of CLK. The
 address and WE latches are transparent while CLK is low. The data and SLEEP
 latches take CLKD, which rises with CLK and falls only after the replica of
-the write wordline has fallen. SLEEP must fall at least SLEEP_LEAD before
-the rising edge of the first access, so that VDDA has recovered from the
-retention rail when the first read opens its row.
+the write wordline has fallen, so a controller may launch the next word from
+the same rising edge.
+
+| Parameter | Value | Condition |
+|---|---|---|
+| SLEEP falling before the rising edge of the first access | at least 0.5 ns | measured minimum about 0.1 ns at tt, ss (-20 C) and fs (85 C), schematic |
+| SLEEP rising after the falling edge of the last access | from 0.1 ns | the word written in that cycle is kept (wake bench) |
+
+A read can never start before the power switch releases, because the read
+enable needs the latched SLEEP low. The first read after a wake is the read
+of 1 onto bitlines held low in sleep, which is the hardest read of the cell,
+and it is the one that the wake bench checks. The VRET source must sink
+about 1.7 pC at every sleep entry, when VDDA falls from VDD to the retention
+rail on its 3.7 pF of decoupling.
 
 ## Using it
 
@@ -60,15 +71,16 @@ is installed on every machine and in CI (`signoff help`). Only a run whose last
 line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed
 only on items listed in `signoff/pending`.
 
-Run the pattern on the whole macro at the typical corner:
+On a fresh machine these two commands set it up and use it. The first
+installs the packages that CI needs and runs CI's check (the netlists and
+cases typed out again and compared, the measurement tests and the whole
+sign-off), and the second runs the pattern on the whole macro at the typical
+corner:
 
+    bash .ci/run
     make pattern
 
-Run the check that CI runs (netlists, measurement tests and the whole
-sign-off):
-
-    make test
-
+`make test` runs CI's check without installing anything.
 `make bench BENCH=access CORNER=ss` runs one bench at one corner, and
 `make netlists` types out the array, the critical-path array, the wire loads
 and the top levels again from `circuits/generate.py`.
