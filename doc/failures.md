@@ -65,3 +65,21 @@ stepping, and every cell flipped. `.ic` on 512 nodes of two macros made each
 iteration of the operating point take about 0.7 s. The bench now runs one
 macro at a time, with `.ic` only on the node of each cell that sits at
 ground.
+
+## Wake bench found no operating point at ss, -20 C (sign-off run)
+
+The first whole sign-off run failed the wake-up row at ss and -20 C with
+"Transient op failed, timestep too small", and the disturb bench failed the
+same way at ss in every sample. The wake bench now ramps its supplies from
+0 V while its flip-flops are held in reset, as the access bench does, and
+writes both rows before it reads them instead of presetting them. The disturb
+bench keeps its DC trip-point runs and adds a 1 TOhm shunt from every node
+to ground, which lets gmin stepping converge and adds 1 pA a volt.
+
+## Wake read could be timed against a stale Q (wake bench)
+
+The wake bench first read row 0 in whatever state power-up had left it, and
+timed the first rise of each Q after the wake edge. Where power-up left row 0
+at ones, Q was already high and no rise was found. The bench now writes
+0x0000 into row 0 and reads it before the sleep, so every Q is low when the
+wake read starts.
