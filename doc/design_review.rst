@@ -26,8 +26,8 @@ Findings of the plan review
      - Cell sized in currents: Q stays 0.2 V on its side of inverter 1's trip
        point with RBL at the opposite rail. Inverter-2 PMOS about 4.5 times
        the read NMOS, read gate at minimum width.
-     - disturb bench, row read_disturb (40 samples, 5 corners). Status: see
-       the results table of the README.
+     - disturb bench, row read_disturb (40 samples, 5 corners). Closed: no
+       flip, S at least 283 mV from its trip point.
    * - 2
      - CLKD delayed both edges, so the data latches stayed open after the
        rising edge and took the next word from a flip-flop launched on the
@@ -36,7 +36,8 @@ Findings of the plan review
      - CLKD is CLK OR a replica-delayed CLK. The data latches close with the
        address latches and open after every write wordline has fallen.
      - pattern bench, whose inputs come from kit flip-flops on the bench
-       clock.
+       clock. Closed: 0 errors at every corner, after the data-latch clock
+       was mended (see Design failures).
    * - 3
      - SLEEP raised 0.1 ns after CLK fell forced WBL low under a still-open
        write wordline, so the word just written became 0.
@@ -44,7 +45,7 @@ Findings of the plan review
      - SLEEP is latched on CLKD, so the switch, the clamps, the WBL forcing
        and the RBL hold act only after every wordline has closed.
      - wake bench (write 0xFFFF, SLEEP 0.1 ns after CLK falls, sleep, wake,
-       read).
+       read). Closed: the word read back at every corner.
    * - 4
      - A read of 0xFFFF after 0x0000 charges 16 RBLs from VDDA and sags it
        to about 0.5 V.
@@ -52,12 +53,14 @@ Findings of the plan review
      - Active switch of about 0.5 kOhm and about 3.5 pF of MOS decoupling on
        VDDA, for at most 0.1 V of droop.
      - disturb bench (a whole row through the switch), access bench.
+       Closed: VDDA droop 46.7 mV worst.
    * - 5
      - The 34-cycle whole-macro pattern takes 35 to 140 minutes a corner.
      - serious
      - Pattern cut to 8 cycles. Access, wake and power run on the
        critical-path netlist. Every bench is timed at tt.
-     - bench timing table of the README, CI run time.
+     - bench timing table of the README. Closed: CI took 42 minutes on
+       8 cores.
    * - 6
      - The planted fault "one finger in the read wordline driver" moves no
        figure past its limit.
@@ -70,28 +73,28 @@ Findings of the plan review
      - serious
      - The retention bench prints VDDA's drop below VRET, held by the
        project row retention_rail (at most 20 mV at every corner).
-     - retention bench, row retention_rail. The planted fault comes with the
-       model work.
+     - retention bench, row retention_rail (1.46 mV worst). The planted
+       fault is open.
    * - 8
      - Retention current at ff, 85 C reaches 370 to 390 nA once held
        bitlines and the wide inverter-2 PMOS are counted.
      - major
      - The bench presets all ones and all zeros and reports the worse. Every
        n-well is on VDD and leaking devices keep minimum length.
-     - retention bench at ff.
+     - retention bench at ff. Closed: 326.9 nA, 348.1 nA at VDD 1.08 V.
    * - 9
      - SLEEP falling late in the low phase pushes the first read a period
        later, to 31.5 ns.
      - major
      - The latched release starts a low phase, VDDA settles within 5 ns and
        the first read is at the next rising edge.
-     - wake bench at the worst legal phase.
+     - wake bench at the worst legal phase. Closed: 2.29 ns worst.
    * - 10
      - A 180 mV nominal hold margin leaves about 90 mV for the worst of 40
        samples.
      - major
      - 200 mV nominal at sf and fs, inverters wider than minimum.
-     - hold bench, 40 samples at 5 corners.
+     - hold bench, 40 samples at 5 corners. Closed: 253.5 mV worst.
    * - 11
      - A descending March element stepped ascending escapes a bench of
        stuck-at faults alone.

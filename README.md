@@ -29,7 +29,33 @@ latched SLEEP ──► power switch: VDD or VRET ──► VDDA (array rail)   
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with estimated wire loads and
+no layout, in the sign-off run (`signoff run signoff/havloop.toml`, called by
+`.ci/run`) of commit 32de301 on a clean clone. No figure comes from an
+extracted layout or from the model yet. Where a row holds over mismatch, the
+worst of 40 fixed-seed samples is given.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Read access, CLK to Q (critical-path netlist) | at most 5 ns | 1.55 ns | ss, -20 C | met on the schematic; the extracted column is open |
+| Write, WWL rise to S and Q settled | at most 3 ns | 0.268 ns | ss, sample 28 | met |
+| Hold noise margin at 0.75 V | at least 90 mV | 253.5 mV | fs, sample 19 | met |
+| Cells flipped by a read of the opposite value | 0 | 0 (S stayed 283 mV or more from its trip point) | every corner, every sample | met |
+| Wake-up, release to the first correct read | at most 30 ns | 2.29 ns | ss, -20 C | met |
+| Retention current, ff, 85 C, 0.75 V | at most 400 nA | 326.9 nA | ff, all ones stored | met |
+| Supply power, tt, 50 MHz (critical-path netlist) | at most 200 uW | 41.9 uW | tt | met |
+| Bits read wrong, whole macro, tt | 0 | 0 | tt | met |
+| Bits read wrong, whole macro, every corner | 0 | 0 | tt, ss, ff, sf, fs | met |
+| Flips on a 0.6 V retention rail (stretch) | 0 | 0 | every corner | met, gates nothing |
+| VDDA below VRET in sleep (project row) | at most 20 mV | 1.46 mV | ff | met |
+| Only the addressed row's wordlines active (project row) | 0 | 0 | every corner | met |
+| Retention current at VDD 1.08 V (project row) | at most 400 nA | 348.1 nA | ff, 85 C | met |
+| Hold noise margin at VDD 1.32 V (project row) | at least 90 mV | 241.2 mV | fs, sample 19 | met |
+| Model against the extracted transistors | at most 15 % | not built | | open |
+| March C- bench, reset test, route and slacks | as locked | not built | | open |
+
+The run ended in SIGNOFF OPEN: every row that fails is listed in
+`signoff/pending`, so the macro is not signed off.
 
 ## Ports
 
@@ -53,7 +79,7 @@ the same rising edge.
 
 | Parameter | Value | Condition |
 |---|---|---|
-| SLEEP falling before the rising edge of the first access | at least 0.5 ns | measured minimum about 0.1 ns at tt, ss (-20 C) and fs (85 C), schematic |
+| SLEEP falling before the rising edge of the first access | at least 0.5 ns | the first read was correct down to 0.03 ns at ss (-20 C) and 0.07 ns at fs (85 C), and at 0.4 ns at tt, in a search on the critical-path schematic outside CI |
 | SLEEP rising after the falling edge of the last access | from 0.1 ns | the word written in that cycle is kept (wake bench) |
 
 A read can never start before the power switch releases, because the read
@@ -97,7 +123,27 @@ and the top levels again from `circuits/generate.py`.
 
 ## Benches
 
-BENCH_TABLE
+Each bench is an ngspice deck under `benches/`. The critical-path netlist
+keeps rows 0 and 15 and column 15 as cells and the other cells as estimated
+loads. CPU times are per run, at tt, from the sign-off run above, where eight
+runs shared eight cores. The whole `.ci/run` took 42 minutes (2,520 s), of
+which the sign-off took 2,507 s and about 323 CPU-minutes.
+
+| Bench | Circuit | Runs in CI | CPU a run at tt | CPU in CI |
+|---|---|---|---|---|
+| pattern | whole macro, 8 cycles, rows 0, 5, 10 and 15 | 5 | 611 s | 50 min |
+| decode | address path, every address written and read, cells as loads | 5 | 266 s | 20 min |
+| access | critical-path netlist, reads of 0 and 1 after the opposite value | 10 | 100 s | 17 min |
+| write | one column with its drivers | 200 | 4 s | 15 min |
+| hold | one cell on VRET, butterfly at DC | 240 | 1 s | 4 min |
+| disturb | two rows through the power switch, with receivers | 200 | 43 s | 151 min |
+| wake | critical-path netlist, sleep race, sleep, release 0.5 ns before the read | 10 | 207 s | 34 min |
+| retention | whole macro preset by .ic, all ones then all zeros | 11 | 148 s | 28 min |
+| power | critical-path netlist, 8 cycles alternating write and read | 1 | 289 s | 5 min |
+
+No bench needs more than the default 30 minutes. `tests/measures.sh` feeds
+every bench's measurement with synthetic waveforms of known answer (58 cases,
+all passing in that run).
 
 ## Open items
 
