@@ -20,7 +20,8 @@ cases:
 
 # the committed netlists and cases must be what the generators write
 check-generated: netlists cases
-	git diff --exit-code -- circuits/ tests/cases/
+	@changed=$$(git status --porcelain -- circuits/ tests/cases/); \
+	if [ -n "$$changed" ]; then echo "generated files differ from the committed ones:"; echo "$$changed"; exit 1; fi
 
 # one bench at one corner, for example: make bench BENCH=access CORNER=ss
 bench:
@@ -31,11 +32,11 @@ pattern:
 
 # the whole sign-off, as CI runs it
 signoff: check-generated
-	tests/signoff.sh $(CONFIG)
+	tests/signoff.sh
 
 test: check-generated
 	tests/measures.sh
-	tests/signoff.sh $(CONFIG)
+	tests/signoff.sh
 
 clean:
 	rm -rf build
