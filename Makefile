@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/havloop.toml
 CORNER ?= tt
 
-.PHONY: all netlists cases check-generated pattern bench test signoff clean
+.PHONY: all netlists cases check-generated pattern bench test signoff clean layout layout-plots margins margins-test
 
 all: netlists cases
 
@@ -37,6 +37,23 @@ signoff: check-generated
 test: check-generated
 	tests/measures.sh
 	tests/signoff.sh
+
+# layout margins of the drawn array
+margins:
+	$${PYTHON_EXE:-python3} layout/margins.py build/layout/array.gds --top array
+
+# tests of the layout margin measurement on drawn cases
+margins-test:
+	$${PYTHON_EXE:-python3} tests/cases/make_layout_cases.py
+	tests/margins.sh
+
+# draw the cell array into build/layout/array.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/array.tcl < /dev/null
+
+# pictures of the array and of one pair of cells
+layout-plots: layout
+	$${PYTHON_EXE:-python3} layout/plot.py
 
 clean:
 	rm -rf build

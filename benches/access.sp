@@ -1,15 +1,19 @@
 * havloop access bench
-
-* Critical-path netlist: rows 0 and 15 and column 15 are cells, every other
-* cell is a cparasitic load on its wordlines, bitlines and VDDA.
 .include ../circuits/havloop.sp
 
-* The supplies ramp up from 0 V, because the operating point of the powered
-* path fails to converge at ss and -20 C. The flip-flops are held in reset
-* meanwhile, and the input latches, open while CLK is low, take their
-* inputs before the first edge.
-VDD vdd 0 PWL(0 0 1n {vdd})
-VRET vret 0 PWL(0 0 1n {vret})
+* The array sits at the deck's top level beside the periphery, so that the
+* extracted array takes its place and the .ic names below reach its nodes.
+* Row 15 is preset to 0xFFFF and every other row to 0x0000, and only reads are
+* simulated: row 0 at 4 ns, row 15 at 24 ns (1 after 0), row 0 at 44 ns
+* (0 after 1), each timed up to the next rising edge.
+.include include/access_preset.sp
+
+* 1 TOhm from every node to ground, so the operating point converges at ss and -20 C
+.options rshunt=1e12 klu
+
+* supplies
+VDD vdd 0 {vdd}
+VRET vret 0 {vret}
 
 * bench clock, 50 MHz, rising edges at 4 ns and every 20 ns on
 VCLK clk_src 0 PULSE(0 {vdd} 4n 50p 50p 9.95n 20n)
@@ -20,41 +24,31 @@ XBCLKF clkf clk_src vdd 0 sg13g2_buf_4
 VRST rst_src 0 PWL(0 0 2n 0 2.1n {vdd})
 XBRST rstb rst_src vdd 0 sg13g2_buf_2
 
-* Each flip-flop input changes 10 ns after an edge and reaches the macro at
-* the next edge. WE comes from Q_N, so the reset state is a write of 0x0000
-* to row 0 at 4 ns. Then 24 ns writes 0xFFFF to row 15, 44 ns reads row 0,
-* 64 ns reads row 15 (1 after 0) and 84 ns reads row 0 (0 after 1).
-VWEN we_in 0 PWL(0 0 14n 0 14.1n {vdd})
-VA a_in 0 PWL(0 {vdd} 14n {vdd} 14.1n 0 34n 0 34.1n {vdd} 54n {vdd} 54.1n 0)
-VD d_in 0 {vdd}
-VSL sleep_in 0 0
-
-* input flip-flops
+* Address flops: reset to row 0, then row 15 captured at 4 ns and row 0 at 24 ns.
+VA a_in 0 PWL(0 {vdd} 14n {vdd} 14.1n 0)
 XFA0 a0 clkf a_in rstb vdd 0 sg13g2_dfrbpq_1
 XFA1 a1 clkf a_in rstb vdd 0 sg13g2_dfrbpq_1
 XFA2 a2 clkf a_in rstb vdd 0 sg13g2_dfrbpq_1
 XFA3 a3 clkf a_in rstb vdd 0 sg13g2_dfrbpq_1
-XFWE we_n we clkf we_in rstb vdd 0 sg13g2_dfrbp_1
-XFD0 d0 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD1 d1 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD2 d2 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD3 d3 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD4 d4 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD5 d5 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD6 d6 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD7 d7 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD8 d8 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD9 d9 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD10 d10 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD11 d11 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD12 d12 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD13 d13 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD14 d14 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFD15 d15 clkf d_in rstb vdd 0 sg13g2_dfrbpq_1
-XFSL sleep clkf sleep_in rstb vdd 0 sg13g2_dfrbpq_1
 
-* macro
-XDUT clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sleep q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vret 0 havloop_path
+* read only, awake, data low
+XTIE low vdd 0 sg13g2_tielo
+
+* periphery and array
+XPERIPHERY clk a0 a1 a2 a3 low low low low low low low low low low low low low low low low low low q0 q1 q2
++ q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vret 0 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
++ rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7
++ rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8
++ wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8
++ wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9
++ wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 vdda havloop_periphery
+XARRAY rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlb0
++ rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1
++ wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 wbl0
++ wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2
++ rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdda vdd 0 array
 
 * output loads
 XLQ0 ql0 q0 vdd 0 sg13g2_buf_1
@@ -74,11 +68,12 @@ XLQ13 ql13 q13 vdd 0 sg13g2_buf_1
 XLQ14 ql14 q14 vdd 0 sg13g2_buf_1
 XLQ15 ql15 q15 vdd 0 sg13g2_buf_1
 
-.save v(clk) v(vdd) v(xdut.rwl15) v(xdut.rwlb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.tran 0.5n 92n
+.save v(clk) v(vdd) v(rwl15) v(rwlb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.tran 0.1n 64.5n
 
 .control
 run
+rusage time
 .include measure/access.ctl
 .endc
 .end

@@ -1,89 +1,100 @@
 * havloop retention bench
 .include ../circuits/havloop.sp
 
+* The array sits at the deck's top level with the power switch and the
+* drivers that hold its lines in sleep, so that the extracted array takes its
+* place and the probe and .ic names reach its nodes. No clock runs.
+.include include/storage_probes.sp
+
 * stored value of every cell, 1 in the first run and 0 in the second
 .param preset=1
+.include include/retention_preset.sp
 
 * supplies
 VDD vdd 0 {vdd}
 VRET vret 0 {vret}
 
-* hold CLK, address, WE and data low
-XTIE low vdd 0 sg13g2_tielo
+* clock stopped low: address, enables and data low, the RBL hold on
+XTIELO low vdd 0 sg13g2_tielo
+XTIEHI high vdd 0 sg13g2_tiehi
 
-* asleep from the start, wake at 20 ns
-VSLEEP sleepin 0 pwl 0 {vdd} 20n {vdd} 20.1n 0
-XSLEEP sleep sleepin vdd 0 sg13g2_buf_1
+* asleep from the start, wake at 12 ns
+* Each cell is preset through the node that sits at ground, so the operating
+* point is the settled sleep state and no sleep entry is simulated.
+VSLEEP sleep_in 0 pwl 0 {vdd} 12n {vdd} 12.1n 0
+XSLEEP sleep sleep_in vdd 0 sg13g2_buf_1
 
-* macro and output loads
-XMACRO low low low low low low low low low low low low low low low low low low low low low low
-+ sleep q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ vdd vret 0 havloop
-XLOAD0 out0 q0 vdd 0 sg13g2_buf_1
-XLOAD1 out1 q1 vdd 0 sg13g2_buf_1
-XLOAD2 out2 q2 vdd 0 sg13g2_buf_1
-XLOAD3 out3 q3 vdd 0 sg13g2_buf_1
-XLOAD4 out4 q4 vdd 0 sg13g2_buf_1
-XLOAD5 out5 q5 vdd 0 sg13g2_buf_1
-XLOAD6 out6 q6 vdd 0 sg13g2_buf_1
-XLOAD7 out7 q7 vdd 0 sg13g2_buf_1
-XLOAD8 out8 q8 vdd 0 sg13g2_buf_1
-XLOAD9 out9 q9 vdd 0 sg13g2_buf_1
-XLOAD10 out10 q10 vdd 0 sg13g2_buf_1
-XLOAD11 out11 q11 vdd 0 sg13g2_buf_1
-XLOAD12 out12 q12 vdd 0 sg13g2_buf_1
-XLOAD13 out13 q13 vdd 0 sg13g2_buf_1
-XLOAD14 out14 q14 vdd 0 sg13g2_buf_1
-XLOAD15 out15 q15 vdd 0 sg13g2_buf_1
+* power switch, driven by SLEEP as the latched SLEEP drives it in the macro
+XPOWER sleep vdd vret vdda 0 power_switch
 
-* preset every cell through the node that sits at ground
-* The operating point is then the settled sleep state, so no sleep entry is simulated.
-* Each clamp only carries leakage that would flow to ground anyway, which keeps VDDA and
-* the current from VRET at their settled values, and the 10 ns average after release
-* shows that nothing moves.
-.if (preset == 1)
-.ic v(xmacro.xarray.x0_0.sb)=0 v(xmacro.xarray.x0_1.sb)=0 v(xmacro.xarray.x0_2.sb)=0 v(xmacro.xarray.x0_3.sb)=0 v(xmacro.xarray.x0_4.sb)=0 v(xmacro.xarray.x0_5.sb)=0 v(xmacro.xarray.x0_6.sb)=0 v(xmacro.xarray.x0_7.sb)=0 v(xmacro.xarray.x0_8.sb)=0 v(xmacro.xarray.x0_9.sb)=0 v(xmacro.xarray.x0_10.sb)=0 v(xmacro.xarray.x0_11.sb)=0 v(xmacro.xarray.x0_12.sb)=0 v(xmacro.xarray.x0_13.sb)=0 v(xmacro.xarray.x0_14.sb)=0 v(xmacro.xarray.x0_15.sb)=0
-.ic v(xmacro.xarray.x1_0.sb)=0 v(xmacro.xarray.x1_1.sb)=0 v(xmacro.xarray.x1_2.sb)=0 v(xmacro.xarray.x1_3.sb)=0 v(xmacro.xarray.x1_4.sb)=0 v(xmacro.xarray.x1_5.sb)=0 v(xmacro.xarray.x1_6.sb)=0 v(xmacro.xarray.x1_7.sb)=0 v(xmacro.xarray.x1_8.sb)=0 v(xmacro.xarray.x1_9.sb)=0 v(xmacro.xarray.x1_10.sb)=0 v(xmacro.xarray.x1_11.sb)=0 v(xmacro.xarray.x1_12.sb)=0 v(xmacro.xarray.x1_13.sb)=0 v(xmacro.xarray.x1_14.sb)=0 v(xmacro.xarray.x1_15.sb)=0
-.ic v(xmacro.xarray.x2_0.sb)=0 v(xmacro.xarray.x2_1.sb)=0 v(xmacro.xarray.x2_2.sb)=0 v(xmacro.xarray.x2_3.sb)=0 v(xmacro.xarray.x2_4.sb)=0 v(xmacro.xarray.x2_5.sb)=0 v(xmacro.xarray.x2_6.sb)=0 v(xmacro.xarray.x2_7.sb)=0 v(xmacro.xarray.x2_8.sb)=0 v(xmacro.xarray.x2_9.sb)=0 v(xmacro.xarray.x2_10.sb)=0 v(xmacro.xarray.x2_11.sb)=0 v(xmacro.xarray.x2_12.sb)=0 v(xmacro.xarray.x2_13.sb)=0 v(xmacro.xarray.x2_14.sb)=0 v(xmacro.xarray.x2_15.sb)=0
-.ic v(xmacro.xarray.x3_0.sb)=0 v(xmacro.xarray.x3_1.sb)=0 v(xmacro.xarray.x3_2.sb)=0 v(xmacro.xarray.x3_3.sb)=0 v(xmacro.xarray.x3_4.sb)=0 v(xmacro.xarray.x3_5.sb)=0 v(xmacro.xarray.x3_6.sb)=0 v(xmacro.xarray.x3_7.sb)=0 v(xmacro.xarray.x3_8.sb)=0 v(xmacro.xarray.x3_9.sb)=0 v(xmacro.xarray.x3_10.sb)=0 v(xmacro.xarray.x3_11.sb)=0 v(xmacro.xarray.x3_12.sb)=0 v(xmacro.xarray.x3_13.sb)=0 v(xmacro.xarray.x3_14.sb)=0 v(xmacro.xarray.x3_15.sb)=0
-.ic v(xmacro.xarray.x4_0.sb)=0 v(xmacro.xarray.x4_1.sb)=0 v(xmacro.xarray.x4_2.sb)=0 v(xmacro.xarray.x4_3.sb)=0 v(xmacro.xarray.x4_4.sb)=0 v(xmacro.xarray.x4_5.sb)=0 v(xmacro.xarray.x4_6.sb)=0 v(xmacro.xarray.x4_7.sb)=0 v(xmacro.xarray.x4_8.sb)=0 v(xmacro.xarray.x4_9.sb)=0 v(xmacro.xarray.x4_10.sb)=0 v(xmacro.xarray.x4_11.sb)=0 v(xmacro.xarray.x4_12.sb)=0 v(xmacro.xarray.x4_13.sb)=0 v(xmacro.xarray.x4_14.sb)=0 v(xmacro.xarray.x4_15.sb)=0
-.ic v(xmacro.xarray.x5_0.sb)=0 v(xmacro.xarray.x5_1.sb)=0 v(xmacro.xarray.x5_2.sb)=0 v(xmacro.xarray.x5_3.sb)=0 v(xmacro.xarray.x5_4.sb)=0 v(xmacro.xarray.x5_5.sb)=0 v(xmacro.xarray.x5_6.sb)=0 v(xmacro.xarray.x5_7.sb)=0 v(xmacro.xarray.x5_8.sb)=0 v(xmacro.xarray.x5_9.sb)=0 v(xmacro.xarray.x5_10.sb)=0 v(xmacro.xarray.x5_11.sb)=0 v(xmacro.xarray.x5_12.sb)=0 v(xmacro.xarray.x5_13.sb)=0 v(xmacro.xarray.x5_14.sb)=0 v(xmacro.xarray.x5_15.sb)=0
-.ic v(xmacro.xarray.x6_0.sb)=0 v(xmacro.xarray.x6_1.sb)=0 v(xmacro.xarray.x6_2.sb)=0 v(xmacro.xarray.x6_3.sb)=0 v(xmacro.xarray.x6_4.sb)=0 v(xmacro.xarray.x6_5.sb)=0 v(xmacro.xarray.x6_6.sb)=0 v(xmacro.xarray.x6_7.sb)=0 v(xmacro.xarray.x6_8.sb)=0 v(xmacro.xarray.x6_9.sb)=0 v(xmacro.xarray.x6_10.sb)=0 v(xmacro.xarray.x6_11.sb)=0 v(xmacro.xarray.x6_12.sb)=0 v(xmacro.xarray.x6_13.sb)=0 v(xmacro.xarray.x6_14.sb)=0 v(xmacro.xarray.x6_15.sb)=0
-.ic v(xmacro.xarray.x7_0.sb)=0 v(xmacro.xarray.x7_1.sb)=0 v(xmacro.xarray.x7_2.sb)=0 v(xmacro.xarray.x7_3.sb)=0 v(xmacro.xarray.x7_4.sb)=0 v(xmacro.xarray.x7_5.sb)=0 v(xmacro.xarray.x7_6.sb)=0 v(xmacro.xarray.x7_7.sb)=0 v(xmacro.xarray.x7_8.sb)=0 v(xmacro.xarray.x7_9.sb)=0 v(xmacro.xarray.x7_10.sb)=0 v(xmacro.xarray.x7_11.sb)=0 v(xmacro.xarray.x7_12.sb)=0 v(xmacro.xarray.x7_13.sb)=0 v(xmacro.xarray.x7_14.sb)=0 v(xmacro.xarray.x7_15.sb)=0
-.ic v(xmacro.xarray.x8_0.sb)=0 v(xmacro.xarray.x8_1.sb)=0 v(xmacro.xarray.x8_2.sb)=0 v(xmacro.xarray.x8_3.sb)=0 v(xmacro.xarray.x8_4.sb)=0 v(xmacro.xarray.x8_5.sb)=0 v(xmacro.xarray.x8_6.sb)=0 v(xmacro.xarray.x8_7.sb)=0 v(xmacro.xarray.x8_8.sb)=0 v(xmacro.xarray.x8_9.sb)=0 v(xmacro.xarray.x8_10.sb)=0 v(xmacro.xarray.x8_11.sb)=0 v(xmacro.xarray.x8_12.sb)=0 v(xmacro.xarray.x8_13.sb)=0 v(xmacro.xarray.x8_14.sb)=0 v(xmacro.xarray.x8_15.sb)=0
-.ic v(xmacro.xarray.x9_0.sb)=0 v(xmacro.xarray.x9_1.sb)=0 v(xmacro.xarray.x9_2.sb)=0 v(xmacro.xarray.x9_3.sb)=0 v(xmacro.xarray.x9_4.sb)=0 v(xmacro.xarray.x9_5.sb)=0 v(xmacro.xarray.x9_6.sb)=0 v(xmacro.xarray.x9_7.sb)=0 v(xmacro.xarray.x9_8.sb)=0 v(xmacro.xarray.x9_9.sb)=0 v(xmacro.xarray.x9_10.sb)=0 v(xmacro.xarray.x9_11.sb)=0 v(xmacro.xarray.x9_12.sb)=0 v(xmacro.xarray.x9_13.sb)=0 v(xmacro.xarray.x9_14.sb)=0 v(xmacro.xarray.x9_15.sb)=0
-.ic v(xmacro.xarray.x10_0.sb)=0 v(xmacro.xarray.x10_1.sb)=0 v(xmacro.xarray.x10_2.sb)=0 v(xmacro.xarray.x10_3.sb)=0 v(xmacro.xarray.x10_4.sb)=0 v(xmacro.xarray.x10_5.sb)=0 v(xmacro.xarray.x10_6.sb)=0 v(xmacro.xarray.x10_7.sb)=0 v(xmacro.xarray.x10_8.sb)=0 v(xmacro.xarray.x10_9.sb)=0 v(xmacro.xarray.x10_10.sb)=0 v(xmacro.xarray.x10_11.sb)=0 v(xmacro.xarray.x10_12.sb)=0 v(xmacro.xarray.x10_13.sb)=0 v(xmacro.xarray.x10_14.sb)=0 v(xmacro.xarray.x10_15.sb)=0
-.ic v(xmacro.xarray.x11_0.sb)=0 v(xmacro.xarray.x11_1.sb)=0 v(xmacro.xarray.x11_2.sb)=0 v(xmacro.xarray.x11_3.sb)=0 v(xmacro.xarray.x11_4.sb)=0 v(xmacro.xarray.x11_5.sb)=0 v(xmacro.xarray.x11_6.sb)=0 v(xmacro.xarray.x11_7.sb)=0 v(xmacro.xarray.x11_8.sb)=0 v(xmacro.xarray.x11_9.sb)=0 v(xmacro.xarray.x11_10.sb)=0 v(xmacro.xarray.x11_11.sb)=0 v(xmacro.xarray.x11_12.sb)=0 v(xmacro.xarray.x11_13.sb)=0 v(xmacro.xarray.x11_14.sb)=0 v(xmacro.xarray.x11_15.sb)=0
-.ic v(xmacro.xarray.x12_0.sb)=0 v(xmacro.xarray.x12_1.sb)=0 v(xmacro.xarray.x12_2.sb)=0 v(xmacro.xarray.x12_3.sb)=0 v(xmacro.xarray.x12_4.sb)=0 v(xmacro.xarray.x12_5.sb)=0 v(xmacro.xarray.x12_6.sb)=0 v(xmacro.xarray.x12_7.sb)=0 v(xmacro.xarray.x12_8.sb)=0 v(xmacro.xarray.x12_9.sb)=0 v(xmacro.xarray.x12_10.sb)=0 v(xmacro.xarray.x12_11.sb)=0 v(xmacro.xarray.x12_12.sb)=0 v(xmacro.xarray.x12_13.sb)=0 v(xmacro.xarray.x12_14.sb)=0 v(xmacro.xarray.x12_15.sb)=0
-.ic v(xmacro.xarray.x13_0.sb)=0 v(xmacro.xarray.x13_1.sb)=0 v(xmacro.xarray.x13_2.sb)=0 v(xmacro.xarray.x13_3.sb)=0 v(xmacro.xarray.x13_4.sb)=0 v(xmacro.xarray.x13_5.sb)=0 v(xmacro.xarray.x13_6.sb)=0 v(xmacro.xarray.x13_7.sb)=0 v(xmacro.xarray.x13_8.sb)=0 v(xmacro.xarray.x13_9.sb)=0 v(xmacro.xarray.x13_10.sb)=0 v(xmacro.xarray.x13_11.sb)=0 v(xmacro.xarray.x13_12.sb)=0 v(xmacro.xarray.x13_13.sb)=0 v(xmacro.xarray.x13_14.sb)=0 v(xmacro.xarray.x13_15.sb)=0
-.ic v(xmacro.xarray.x14_0.sb)=0 v(xmacro.xarray.x14_1.sb)=0 v(xmacro.xarray.x14_2.sb)=0 v(xmacro.xarray.x14_3.sb)=0 v(xmacro.xarray.x14_4.sb)=0 v(xmacro.xarray.x14_5.sb)=0 v(xmacro.xarray.x14_6.sb)=0 v(xmacro.xarray.x14_7.sb)=0 v(xmacro.xarray.x14_8.sb)=0 v(xmacro.xarray.x14_9.sb)=0 v(xmacro.xarray.x14_10.sb)=0 v(xmacro.xarray.x14_11.sb)=0 v(xmacro.xarray.x14_12.sb)=0 v(xmacro.xarray.x14_13.sb)=0 v(xmacro.xarray.x14_14.sb)=0 v(xmacro.xarray.x14_15.sb)=0
-.ic v(xmacro.xarray.x15_0.sb)=0 v(xmacro.xarray.x15_1.sb)=0 v(xmacro.xarray.x15_2.sb)=0 v(xmacro.xarray.x15_3.sb)=0 v(xmacro.xarray.x15_4.sb)=0 v(xmacro.xarray.x15_5.sb)=0 v(xmacro.xarray.x15_6.sb)=0 v(xmacro.xarray.x15_7.sb)=0 v(xmacro.xarray.x15_8.sb)=0 v(xmacro.xarray.x15_9.sb)=0 v(xmacro.xarray.x15_10.sb)=0 v(xmacro.xarray.x15_11.sb)=0 v(xmacro.xarray.x15_12.sb)=0 v(xmacro.xarray.x15_13.sb)=0 v(xmacro.xarray.x15_14.sb)=0 v(xmacro.xarray.x15_15.sb)=0
-.else
-.ic v(xmacro.xarray.x0_0.s)=0 v(xmacro.xarray.x0_1.s)=0 v(xmacro.xarray.x0_2.s)=0 v(xmacro.xarray.x0_3.s)=0 v(xmacro.xarray.x0_4.s)=0 v(xmacro.xarray.x0_5.s)=0 v(xmacro.xarray.x0_6.s)=0 v(xmacro.xarray.x0_7.s)=0 v(xmacro.xarray.x0_8.s)=0 v(xmacro.xarray.x0_9.s)=0 v(xmacro.xarray.x0_10.s)=0 v(xmacro.xarray.x0_11.s)=0 v(xmacro.xarray.x0_12.s)=0 v(xmacro.xarray.x0_13.s)=0 v(xmacro.xarray.x0_14.s)=0 v(xmacro.xarray.x0_15.s)=0
-.ic v(xmacro.xarray.x1_0.s)=0 v(xmacro.xarray.x1_1.s)=0 v(xmacro.xarray.x1_2.s)=0 v(xmacro.xarray.x1_3.s)=0 v(xmacro.xarray.x1_4.s)=0 v(xmacro.xarray.x1_5.s)=0 v(xmacro.xarray.x1_6.s)=0 v(xmacro.xarray.x1_7.s)=0 v(xmacro.xarray.x1_8.s)=0 v(xmacro.xarray.x1_9.s)=0 v(xmacro.xarray.x1_10.s)=0 v(xmacro.xarray.x1_11.s)=0 v(xmacro.xarray.x1_12.s)=0 v(xmacro.xarray.x1_13.s)=0 v(xmacro.xarray.x1_14.s)=0 v(xmacro.xarray.x1_15.s)=0
-.ic v(xmacro.xarray.x2_0.s)=0 v(xmacro.xarray.x2_1.s)=0 v(xmacro.xarray.x2_2.s)=0 v(xmacro.xarray.x2_3.s)=0 v(xmacro.xarray.x2_4.s)=0 v(xmacro.xarray.x2_5.s)=0 v(xmacro.xarray.x2_6.s)=0 v(xmacro.xarray.x2_7.s)=0 v(xmacro.xarray.x2_8.s)=0 v(xmacro.xarray.x2_9.s)=0 v(xmacro.xarray.x2_10.s)=0 v(xmacro.xarray.x2_11.s)=0 v(xmacro.xarray.x2_12.s)=0 v(xmacro.xarray.x2_13.s)=0 v(xmacro.xarray.x2_14.s)=0 v(xmacro.xarray.x2_15.s)=0
-.ic v(xmacro.xarray.x3_0.s)=0 v(xmacro.xarray.x3_1.s)=0 v(xmacro.xarray.x3_2.s)=0 v(xmacro.xarray.x3_3.s)=0 v(xmacro.xarray.x3_4.s)=0 v(xmacro.xarray.x3_5.s)=0 v(xmacro.xarray.x3_6.s)=0 v(xmacro.xarray.x3_7.s)=0 v(xmacro.xarray.x3_8.s)=0 v(xmacro.xarray.x3_9.s)=0 v(xmacro.xarray.x3_10.s)=0 v(xmacro.xarray.x3_11.s)=0 v(xmacro.xarray.x3_12.s)=0 v(xmacro.xarray.x3_13.s)=0 v(xmacro.xarray.x3_14.s)=0 v(xmacro.xarray.x3_15.s)=0
-.ic v(xmacro.xarray.x4_0.s)=0 v(xmacro.xarray.x4_1.s)=0 v(xmacro.xarray.x4_2.s)=0 v(xmacro.xarray.x4_3.s)=0 v(xmacro.xarray.x4_4.s)=0 v(xmacro.xarray.x4_5.s)=0 v(xmacro.xarray.x4_6.s)=0 v(xmacro.xarray.x4_7.s)=0 v(xmacro.xarray.x4_8.s)=0 v(xmacro.xarray.x4_9.s)=0 v(xmacro.xarray.x4_10.s)=0 v(xmacro.xarray.x4_11.s)=0 v(xmacro.xarray.x4_12.s)=0 v(xmacro.xarray.x4_13.s)=0 v(xmacro.xarray.x4_14.s)=0 v(xmacro.xarray.x4_15.s)=0
-.ic v(xmacro.xarray.x5_0.s)=0 v(xmacro.xarray.x5_1.s)=0 v(xmacro.xarray.x5_2.s)=0 v(xmacro.xarray.x5_3.s)=0 v(xmacro.xarray.x5_4.s)=0 v(xmacro.xarray.x5_5.s)=0 v(xmacro.xarray.x5_6.s)=0 v(xmacro.xarray.x5_7.s)=0 v(xmacro.xarray.x5_8.s)=0 v(xmacro.xarray.x5_9.s)=0 v(xmacro.xarray.x5_10.s)=0 v(xmacro.xarray.x5_11.s)=0 v(xmacro.xarray.x5_12.s)=0 v(xmacro.xarray.x5_13.s)=0 v(xmacro.xarray.x5_14.s)=0 v(xmacro.xarray.x5_15.s)=0
-.ic v(xmacro.xarray.x6_0.s)=0 v(xmacro.xarray.x6_1.s)=0 v(xmacro.xarray.x6_2.s)=0 v(xmacro.xarray.x6_3.s)=0 v(xmacro.xarray.x6_4.s)=0 v(xmacro.xarray.x6_5.s)=0 v(xmacro.xarray.x6_6.s)=0 v(xmacro.xarray.x6_7.s)=0 v(xmacro.xarray.x6_8.s)=0 v(xmacro.xarray.x6_9.s)=0 v(xmacro.xarray.x6_10.s)=0 v(xmacro.xarray.x6_11.s)=0 v(xmacro.xarray.x6_12.s)=0 v(xmacro.xarray.x6_13.s)=0 v(xmacro.xarray.x6_14.s)=0 v(xmacro.xarray.x6_15.s)=0
-.ic v(xmacro.xarray.x7_0.s)=0 v(xmacro.xarray.x7_1.s)=0 v(xmacro.xarray.x7_2.s)=0 v(xmacro.xarray.x7_3.s)=0 v(xmacro.xarray.x7_4.s)=0 v(xmacro.xarray.x7_5.s)=0 v(xmacro.xarray.x7_6.s)=0 v(xmacro.xarray.x7_7.s)=0 v(xmacro.xarray.x7_8.s)=0 v(xmacro.xarray.x7_9.s)=0 v(xmacro.xarray.x7_10.s)=0 v(xmacro.xarray.x7_11.s)=0 v(xmacro.xarray.x7_12.s)=0 v(xmacro.xarray.x7_13.s)=0 v(xmacro.xarray.x7_14.s)=0 v(xmacro.xarray.x7_15.s)=0
-.ic v(xmacro.xarray.x8_0.s)=0 v(xmacro.xarray.x8_1.s)=0 v(xmacro.xarray.x8_2.s)=0 v(xmacro.xarray.x8_3.s)=0 v(xmacro.xarray.x8_4.s)=0 v(xmacro.xarray.x8_5.s)=0 v(xmacro.xarray.x8_6.s)=0 v(xmacro.xarray.x8_7.s)=0 v(xmacro.xarray.x8_8.s)=0 v(xmacro.xarray.x8_9.s)=0 v(xmacro.xarray.x8_10.s)=0 v(xmacro.xarray.x8_11.s)=0 v(xmacro.xarray.x8_12.s)=0 v(xmacro.xarray.x8_13.s)=0 v(xmacro.xarray.x8_14.s)=0 v(xmacro.xarray.x8_15.s)=0
-.ic v(xmacro.xarray.x9_0.s)=0 v(xmacro.xarray.x9_1.s)=0 v(xmacro.xarray.x9_2.s)=0 v(xmacro.xarray.x9_3.s)=0 v(xmacro.xarray.x9_4.s)=0 v(xmacro.xarray.x9_5.s)=0 v(xmacro.xarray.x9_6.s)=0 v(xmacro.xarray.x9_7.s)=0 v(xmacro.xarray.x9_8.s)=0 v(xmacro.xarray.x9_9.s)=0 v(xmacro.xarray.x9_10.s)=0 v(xmacro.xarray.x9_11.s)=0 v(xmacro.xarray.x9_12.s)=0 v(xmacro.xarray.x9_13.s)=0 v(xmacro.xarray.x9_14.s)=0 v(xmacro.xarray.x9_15.s)=0
-.ic v(xmacro.xarray.x10_0.s)=0 v(xmacro.xarray.x10_1.s)=0 v(xmacro.xarray.x10_2.s)=0 v(xmacro.xarray.x10_3.s)=0 v(xmacro.xarray.x10_4.s)=0 v(xmacro.xarray.x10_5.s)=0 v(xmacro.xarray.x10_6.s)=0 v(xmacro.xarray.x10_7.s)=0 v(xmacro.xarray.x10_8.s)=0 v(xmacro.xarray.x10_9.s)=0 v(xmacro.xarray.x10_10.s)=0 v(xmacro.xarray.x10_11.s)=0 v(xmacro.xarray.x10_12.s)=0 v(xmacro.xarray.x10_13.s)=0 v(xmacro.xarray.x10_14.s)=0 v(xmacro.xarray.x10_15.s)=0
-.ic v(xmacro.xarray.x11_0.s)=0 v(xmacro.xarray.x11_1.s)=0 v(xmacro.xarray.x11_2.s)=0 v(xmacro.xarray.x11_3.s)=0 v(xmacro.xarray.x11_4.s)=0 v(xmacro.xarray.x11_5.s)=0 v(xmacro.xarray.x11_6.s)=0 v(xmacro.xarray.x11_7.s)=0 v(xmacro.xarray.x11_8.s)=0 v(xmacro.xarray.x11_9.s)=0 v(xmacro.xarray.x11_10.s)=0 v(xmacro.xarray.x11_11.s)=0 v(xmacro.xarray.x11_12.s)=0 v(xmacro.xarray.x11_13.s)=0 v(xmacro.xarray.x11_14.s)=0 v(xmacro.xarray.x11_15.s)=0
-.ic v(xmacro.xarray.x12_0.s)=0 v(xmacro.xarray.x12_1.s)=0 v(xmacro.xarray.x12_2.s)=0 v(xmacro.xarray.x12_3.s)=0 v(xmacro.xarray.x12_4.s)=0 v(xmacro.xarray.x12_5.s)=0 v(xmacro.xarray.x12_6.s)=0 v(xmacro.xarray.x12_7.s)=0 v(xmacro.xarray.x12_8.s)=0 v(xmacro.xarray.x12_9.s)=0 v(xmacro.xarray.x12_10.s)=0 v(xmacro.xarray.x12_11.s)=0 v(xmacro.xarray.x12_12.s)=0 v(xmacro.xarray.x12_13.s)=0 v(xmacro.xarray.x12_14.s)=0 v(xmacro.xarray.x12_15.s)=0
-.ic v(xmacro.xarray.x13_0.s)=0 v(xmacro.xarray.x13_1.s)=0 v(xmacro.xarray.x13_2.s)=0 v(xmacro.xarray.x13_3.s)=0 v(xmacro.xarray.x13_4.s)=0 v(xmacro.xarray.x13_5.s)=0 v(xmacro.xarray.x13_6.s)=0 v(xmacro.xarray.x13_7.s)=0 v(xmacro.xarray.x13_8.s)=0 v(xmacro.xarray.x13_9.s)=0 v(xmacro.xarray.x13_10.s)=0 v(xmacro.xarray.x13_11.s)=0 v(xmacro.xarray.x13_12.s)=0 v(xmacro.xarray.x13_13.s)=0 v(xmacro.xarray.x13_14.s)=0 v(xmacro.xarray.x13_15.s)=0
-.ic v(xmacro.xarray.x14_0.s)=0 v(xmacro.xarray.x14_1.s)=0 v(xmacro.xarray.x14_2.s)=0 v(xmacro.xarray.x14_3.s)=0 v(xmacro.xarray.x14_4.s)=0 v(xmacro.xarray.x14_5.s)=0 v(xmacro.xarray.x14_6.s)=0 v(xmacro.xarray.x14_7.s)=0 v(xmacro.xarray.x14_8.s)=0 v(xmacro.xarray.x14_9.s)=0 v(xmacro.xarray.x14_10.s)=0 v(xmacro.xarray.x14_11.s)=0 v(xmacro.xarray.x14_12.s)=0 v(xmacro.xarray.x14_13.s)=0 v(xmacro.xarray.x14_14.s)=0 v(xmacro.xarray.x14_15.s)=0
-.ic v(xmacro.xarray.x15_0.s)=0 v(xmacro.xarray.x15_1.s)=0 v(xmacro.xarray.x15_2.s)=0 v(xmacro.xarray.x15_3.s)=0 v(xmacro.xarray.x15_4.s)=0 v(xmacro.xarray.x15_5.s)=0 v(xmacro.xarray.x15_6.s)=0 v(xmacro.xarray.x15_7.s)=0 v(xmacro.xarray.x15_8.s)=0 v(xmacro.xarray.x15_9.s)=0 v(xmacro.xarray.x15_10.s)=0 v(xmacro.xarray.x15_11.s)=0 v(xmacro.xarray.x15_12.s)=0 v(xmacro.xarray.x15_13.s)=0 v(xmacro.xarray.x15_14.s)=0 v(xmacro.xarray.x15_15.s)=0
-.endif
+* wordline holds
+
+XWL0 low low low sleep rwl0 rwlb0 wwl0 wwlb0 vdd 0 wordline_driver
+XWL1 low low low sleep rwl1 rwlb1 wwl1 wwlb1 vdd 0 wordline_driver
+XWL2 low low low sleep rwl2 rwlb2 wwl2 wwlb2 vdd 0 wordline_driver
+XWL3 low low low sleep rwl3 rwlb3 wwl3 wwlb3 vdd 0 wordline_driver
+XWL4 low low low sleep rwl4 rwlb4 wwl4 wwlb4 vdd 0 wordline_driver
+XWL5 low low low sleep rwl5 rwlb5 wwl5 wwlb5 vdd 0 wordline_driver
+XWL6 low low low sleep rwl6 rwlb6 wwl6 wwlb6 vdd 0 wordline_driver
+XWL7 low low low sleep rwl7 rwlb7 wwl7 wwlb7 vdd 0 wordline_driver
+XWL8 low low low sleep rwl8 rwlb8 wwl8 wwlb8 vdd 0 wordline_driver
+XWL9 low low low sleep rwl9 rwlb9 wwl9 wwlb9 vdd 0 wordline_driver
+XWL10 low low low sleep rwl10 rwlb10 wwl10 wwlb10 vdd 0 wordline_driver
+XWL11 low low low sleep rwl11 rwlb11 wwl11 wwlb11 vdd 0 wordline_driver
+XWL12 low low low sleep rwl12 rwlb12 wwl12 wwlb12 vdd 0 wordline_driver
+XWL13 low low low sleep rwl13 rwlb13 wwl13 wwlb13 vdd 0 wordline_driver
+XWL14 low low low sleep rwl14 rwlb14 wwl14 wwlb14 vdd 0 wordline_driver
+XWL15 low low low sleep rwl15 rwlb15 wwl15 wwlb15 vdd 0 wordline_driver
+
+* bitline holds
+XWD0 low sleep wbl0 vdd 0 write_driver
+XWD1 low sleep wbl1 vdd 0 write_driver
+XWD2 low sleep wbl2 vdd 0 write_driver
+XWD3 low sleep wbl3 vdd 0 write_driver
+XWD4 low sleep wbl4 vdd 0 write_driver
+XWD5 low sleep wbl5 vdd 0 write_driver
+XWD6 low sleep wbl6 vdd 0 write_driver
+XWD7 low sleep wbl7 vdd 0 write_driver
+XWD8 low sleep wbl8 vdd 0 write_driver
+XWD9 low sleep wbl9 vdd 0 write_driver
+XWD10 low sleep wbl10 vdd 0 write_driver
+XWD11 low sleep wbl11 vdd 0 write_driver
+XWD12 low sleep wbl12 vdd 0 write_driver
+XWD13 low sleep wbl13 vdd 0 write_driver
+XWD14 low sleep wbl14 vdd 0 write_driver
+XWD15 low sleep wbl15 vdd 0 write_driver
+XRR0 rbl0 low high sleep q0 vdd 0 read_receiver
+XRR1 rbl1 low high sleep q1 vdd 0 read_receiver
+XRR2 rbl2 low high sleep q2 vdd 0 read_receiver
+XRR3 rbl3 low high sleep q3 vdd 0 read_receiver
+XRR4 rbl4 low high sleep q4 vdd 0 read_receiver
+XRR5 rbl5 low high sleep q5 vdd 0 read_receiver
+XRR6 rbl6 low high sleep q6 vdd 0 read_receiver
+XRR7 rbl7 low high sleep q7 vdd 0 read_receiver
+XRR8 rbl8 low high sleep q8 vdd 0 read_receiver
+XRR9 rbl9 low high sleep q9 vdd 0 read_receiver
+XRR10 rbl10 low high sleep q10 vdd 0 read_receiver
+XRR11 rbl11 low high sleep q11 vdd 0 read_receiver
+XRR12 rbl12 low high sleep q12 vdd 0 read_receiver
+XRR13 rbl13 low high sleep q13 vdd 0 read_receiver
+XRR14 rbl14 low high sleep q14 vdd 0 read_receiver
+XRR15 rbl15 low high sleep q15 vdd 0 read_receiver
+
+* array, every n-well on VDD
+XARRAY rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlb0
++ rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1
++ wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 wbl0
++ wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2
++ rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdda vdd 0 array
+
+.save i(VRET) v(vdd) v(vret) v(vdda) v(sleep)
+.tran 0.5n 24n
 
 * KLU cuts the time of each iteration on this netlist by a third
 .options klu
-.tran 0.5n 40n
 
-* The measurement reruns the deck once for each stored value.
 .control
 .include measure/retention.ctl
 .endc
-
 .end

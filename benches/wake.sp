@@ -6,35 +6,45 @@
 * -20 C, fs at 85 C), so 0.5 ns is the worst legal phase.
 .param lead=0.5n
 
-* Supplies. They ramp up from 0 V, because the operating point of this netlist
-* fails to converge at ss and -20 C, and the flops stay in reset until 2 ns.
-VDD vdd 0 pwl 0 0 1n {vdd}
-VRET vret 0 pwl 0 0 1n {vret}
+* supplies, with 1 TOhm from every node to ground, so the operating point
+* converges at ss and -20 C
+VDD vdd 0 {vdd}
+VRET vret 0 {vret}
+.options rshunt=1e12 klu
 
 * clock, 50 MHz, rising at 5 ns and every 20 ns after
 VCLK clkin 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 XCLK clk clkin vdd 0 sg13g2_buf_4
 
-* Launch flops, reset to address 0, write and data 0. The cycles from 5 ns are:
-* write 0x0000 to row 0, read row 0, write 0xFFFF to row 15, five cycles
-* asleep, read row 15. The array powers up in no known state, so both rows are
-* written before they are read. WE is the Q_N of its flop, so it resets to a write.
+* Launch flops, reset to a read of row 0. The cycles from 5 ns are: read row 0,
+* which row 0's preset 0x0000 answers, write 0xFFFF to row 15, three cycles
+* asleep, read row 15.
 VRESET reset 0 pwl 0 0 2n 0 2.05n {vdd}
-VA anext 0 pwl 0 0 15n 0 15.05n {vdd}
-VRD readnext 0 pwl 0 {vdd} 15n {vdd} 15.05n 0 35n 0 35.05n {vdd}
-VD dnext 0 pwl 0 0 15n 0 15.05n {vdd} 35n {vdd} 35.05n 0
+VA anext 0 {vdd}
+VWE wenext 0 pwl 0 {vdd} 15n {vdd} 15.05n 0
+VD dnext 0 {vdd}
 XFA a clk anext reset vdd 0 sg13g2_dfrbpq_1
-XFWE read we clk readnext reset vdd 0 sg13g2_dfrbp_1
+XFWE we clk wenext reset vdd 0 sg13g2_dfrbpq_1
 XFD d clk dnext reset vdd 0 sg13g2_dfrbpq_1
 
 * SLEEP flop on its own launch clock, rising about 0.1 ns after the macro sees CLK fall
-* at 55 ns, at the end of the write of row 15, and falling lead before it sees CLK rise
-* at 165 ns
+* at 35 ns, at the end of the write of row 15, and falling lead before it sees CLK rise
+* at 105 ns
 * The edges are early by the flop's clock-to-Q less the clock buffer delay (67 ps at tt).
-VSLEEP sleepnext 0 pwl 0 {vdd} 100n {vdd} 100.05n 0
-VSCLK sleepclk 0 pwl 0 0 55.02n 0 55.07n {vdd} 80n {vdd} 80.05n 0
-+ {164.933n-lead} 0 {164.983n-lead} {vdd}
+VSLEEP sleepnext 0 pwl 0 {vdd} 60n {vdd} 60.05n 0
+VSCLK sleepclk 0 pwl 0 0 35.02n 0 35.07n {vdd} 50n {vdd} 50.05n 0
++ {104.933n-lead} 0 {104.983n-lead} {vdd}
 XFS sleep sleepclk sleepnext reset vdd 0 sg13g2_dfrbpq_1
+
+* row 0 holds 0x0000 and row 15 0x0000 before the write
+.ic v(xdut.xarray.x0_0.s)=0 v(xdut.xarray.x0_0.sb)={vdd} v(xdut.xarray.x0_1.s)=0 v(xdut.xarray.x0_1.sb)={vdd} v(xdut.xarray.x0_2.s)=0 v(xdut.xarray.x0_2.sb)={vdd} v(xdut.xarray.x0_3.s)=0 v(xdut.xarray.x0_3.sb)={vdd}
+.ic v(xdut.xarray.x0_4.s)=0 v(xdut.xarray.x0_4.sb)={vdd} v(xdut.xarray.x0_5.s)=0 v(xdut.xarray.x0_5.sb)={vdd} v(xdut.xarray.x0_6.s)=0 v(xdut.xarray.x0_6.sb)={vdd} v(xdut.xarray.x0_7.s)=0 v(xdut.xarray.x0_7.sb)={vdd}
+.ic v(xdut.xarray.x0_8.s)=0 v(xdut.xarray.x0_8.sb)={vdd} v(xdut.xarray.x0_9.s)=0 v(xdut.xarray.x0_9.sb)={vdd} v(xdut.xarray.x0_10.s)=0 v(xdut.xarray.x0_10.sb)={vdd} v(xdut.xarray.x0_11.s)=0 v(xdut.xarray.x0_11.sb)={vdd}
+.ic v(xdut.xarray.x0_12.s)=0 v(xdut.xarray.x0_12.sb)={vdd} v(xdut.xarray.x0_13.s)=0 v(xdut.xarray.x0_13.sb)={vdd} v(xdut.xarray.x0_14.s)=0 v(xdut.xarray.x0_14.sb)={vdd} v(xdut.xarray.x0_15.s)=0 v(xdut.xarray.x0_15.sb)={vdd}
+.ic v(xdut.xarray.x15_0.s)=0 v(xdut.xarray.x15_0.sb)={vdd} v(xdut.xarray.x15_1.s)=0 v(xdut.xarray.x15_1.sb)={vdd} v(xdut.xarray.x15_2.s)=0 v(xdut.xarray.x15_2.sb)={vdd} v(xdut.xarray.x15_3.s)=0 v(xdut.xarray.x15_3.sb)={vdd}
+.ic v(xdut.xarray.x15_4.s)=0 v(xdut.xarray.x15_4.sb)={vdd} v(xdut.xarray.x15_5.s)=0 v(xdut.xarray.x15_5.sb)={vdd} v(xdut.xarray.x15_6.s)=0 v(xdut.xarray.x15_6.sb)={vdd} v(xdut.xarray.x15_7.s)=0 v(xdut.xarray.x15_7.sb)={vdd}
+.ic v(xdut.xarray.x15_8.s)=0 v(xdut.xarray.x15_8.sb)={vdd} v(xdut.xarray.x15_9.s)=0 v(xdut.xarray.x15_9.sb)={vdd} v(xdut.xarray.x15_10.s)=0 v(xdut.xarray.x15_10.sb)={vdd} v(xdut.xarray.x15_11.s)=0 v(xdut.xarray.x15_11.sb)={vdd}
+.ic v(xdut.xarray.x15_12.s)=0 v(xdut.xarray.x15_12.sb)={vdd} v(xdut.xarray.x15_13.s)=0 v(xdut.xarray.x15_13.sb)={vdd} v(xdut.xarray.x15_14.s)=0 v(xdut.xarray.x15_14.sb)={vdd} v(xdut.xarray.x15_15.s)=0 v(xdut.xarray.x15_15.sb)={vdd}
 
 * macro, critical path with the array's VDDA load
 XDUT clk a a a a we d d d d d d d d d d d d d d d d
@@ -59,9 +69,9 @@ XLOAD13 out13 q13 vdd 0 sg13g2_buf_1
 XLOAD14 out14 q14 vdd 0 sg13g2_buf_1
 XLOAD15 out15 q15 vdd 0 sg13g2_buf_1
 
-.save v(vdd) v(clk) v(sleep) v(xdut.sleepl) v(xdut.vdda) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+.save v(vdd) v(clk) v(sleep) v(xdut.xperiphery.sleepl) v(xdut.vdda) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .save v(xdut.xarray.x15_0.s) v(xdut.xarray.x15_1.s) v(xdut.xarray.x15_2.s) v(xdut.xarray.x15_3.s) v(xdut.xarray.x15_4.s) v(xdut.xarray.x15_5.s) v(xdut.xarray.x15_6.s) v(xdut.xarray.x15_7.s) v(xdut.xarray.x15_8.s) v(xdut.xarray.x15_9.s) v(xdut.xarray.x15_10.s) v(xdut.xarray.x15_11.s) v(xdut.xarray.x15_12.s) v(xdut.xarray.x15_13.s) v(xdut.xarray.x15_14.s) v(xdut.xarray.x15_15.s)
-.tran 0.1n 177n
+.tran 0.1n 117n
 
 .control
 run

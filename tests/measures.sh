@@ -6,7 +6,8 @@ cd "$(dirname "$0")/.."
 # Each case in tests/cases/ names the measurement that it feeds and what it must print:
 #   * measure: NAME            benches/measure/NAME.ctl runs after the case's transient
 #   * expect: FIGURE VALUE TOL the figure must lie within TOL of VALUE
-#   * expect: fail             the measurement must fail (an ngspice error or no figure)
+#   * expect: fail FIGURE ...  the measurement must fail (an ngspice error or no figure),
+#                              and none of the named figures may be printed
 #   * analyses: own            the measurement runs its own analyses, so no run is added
 # benches/measure/NAME.cir, where it exists, goes into the case's netlist.
 # A case listed in tests/cases/misses.txt is reported but does not fail the run.
@@ -43,9 +44,17 @@ for case in tests/cases/*.sp; do
   verdict=pass
   why=""
   if grep -q '^\* expect: fail' "$case"; then
-    if [ $code -eq 0 ] && [ -z "$broken" ] && [ "$(grep -i 'error' "$log" | grep -c -v -E '^[a-z_0-9]+ = ')" -eq 0 ]; then
+    absent=$(sed -n 's/^\* expect: fail *//p' "$case")
+    if [ -z "$absent" ]; then
+      verdict=fail; why="the case names no figure that must be absent"
+    elif [ $code -eq 0 ] && [ -z "$broken" ] && [ "$(grep -i 'error' "$log" | grep -c -v -E '^[a-z_0-9]+ = ')" -eq 0 ]; then
       verdict=fail; why="the measurement did not fail"
     fi
+    for figure in $absent; do
+      if grep -q -E "^$figure *= *[-+0-9.]" "$log"; then
+        verdict=fail; why="$figure was printed although the measurement failed"
+      fi
+    done
   else
     [ $code -eq 0 ] && [ -z "$broken" ] || { verdict=fail; why="ngspice failed: ${broken:-exit $code}"; }
     while read -r figure value tolerance; do

@@ -4,6 +4,19 @@
 meas tran supply find v(vdd) at=2n
 let half = supply / 2
 
+* check that every wordline was simulated
+let missing = 0
+foreach line rwl rwlb wwl wwlb
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let wave = 0
+    let wave = v({$line}{$row})
+    if length(wave) lt 2
+      echo "Error: $line$row has no waveform"
+      let missing = missing + 1
+    end
+  end
+end
+
 * judge each cycle from its rising edge to the next, so a glitch after the falling edge counts
 let errors = 0
 let highest_unselected = 0
@@ -59,8 +72,10 @@ while cycle lt 33
   let cycle = cycle + 1
 end
 
-let unselected_mv = highest_unselected * 1000
-let selected_mv = lowest_selected * 1000
-print errors
-print unselected_mv
-print selected_mv
+if missing eq 0
+  let unselected_mv = highest_unselected * 1000
+  let selected_mv = lowest_selected * 1000
+  print errors unselected_mv selected_mv
+else
+  echo "Error: the decode figures are not set, $&missing wordlines have no waveform"
+end

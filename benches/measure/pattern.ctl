@@ -10,6 +10,17 @@ compose expect values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
 + 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
 
+* check that every output was simulated
+let missing = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let wave = 0
+  let wave = v(q$bit)
+  if length(wave) lt 2
+    echo "Error: q$bit has no waveform"
+    let missing = missing + 1
+  end
+end
+
 * compare every bit 15 ns after each read edge, after its latch has closed
 let errors = 0
 let slowest = 0
@@ -34,6 +45,9 @@ while read lt 4
   let read = read + 1
 end
 
-let settle_ns = slowest * 1e9
-print errors
-print settle_ns
+if missing eq 0
+  let settle_ns = slowest * 1e9
+  print errors settle_ns
+else
+  echo "Error: the pattern figures are not set, $&missing outputs have no waveform"
+end

@@ -34,7 +34,7 @@ foreach read 1 2 3 4
 end
 if missing eq 0
   let read_errors = wrong
+  print power_uw read_errors
+else
+  echo "Error: the power figures are not set, $&missing samples are missing"
 end
-
-print power_uw
-print read_errors

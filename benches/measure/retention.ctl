@@ -12,20 +12,6 @@ let stored = 1
 while stored > -1
   alterparam preset = $&stored
   reset
-
-  * save the supplies and every storage node
-  save i(VRET) v(vdd) v(vret) v(xmacro.vdda)
-  let row = 0
-  while row < 16
-    let col = 0
-    while col < 16
-      set r = "$&row"
-      set c = "$&col"
-      save xmacro.xarray.x{$r}_{$c}.s
-      let col = col + 1
-    end
-    let row = row + 1
-  end
   run
   rusage time
 
@@ -34,16 +20,22 @@ while stored > -1
   let current_wave = 0
   let current_wave = i(VRET)
   let rail_wave = 0
-  let rail_wave = v(xmacro.vdda)
-  if (length(current_wave) lt 2) or (length(rail_wave) lt 2)
-    echo "Error: no current from VRET or no VDDA in the run of stored $&stored"
+  let rail_wave = v(vdda)
+  let sleep_wave = 0
+  let sleep_wave = v(sleep)
+  if (length(current_wave) lt 2) or (length(rail_wave) lt 2) or (length(sleep_wave) lt 2)
+    echo "Error: no current from VRET, no VDDA or no SLEEP in the run of stored $&stored"
     let lacking = lacking + 1
   end
 
-  * average the current from VRET and the rails, settled in sleep
-  meas tran iretavg avg i(VRET) from=10n to=20n
-  meas tran vddaavg avg v(xmacro.vdda) from=10n to=20n
-  meas tran vretavg avg v(vret) from=10n to=20n
+  * average the current from VRET and the rails over the second half of the sleep
+  let half = v(vdd)[length(v(vdd)) - 1] / 2
+  let wake = 0
+  meas tran wake when v(sleep)=$&half fall=1
+  let settled = wake / 2
+  meas tran iretavg avg i(VRET) from=$&settled to=$&wake
+  meas tran vddaavg avg v(vdda) from=$&settled to=$&wake
+  meas tran vretavg avg v(vret) from=$&settled to=$&wake
   let current = -iretavg * 1e9
   let rail = (vretavg - vddaavg) * 1e3
   print stored current rail
@@ -53,12 +45,11 @@ while stored > -1
   set worstrail = "$&worst"
 
   * Walk every cell. The margin is the least distance of S from VDDA/2 over
-  * the whole sleep window, positive on the side of the stored value, and a
-  * flip is a cell on the wrong side of VDD/2 at the end, after the wake.
+  * the whole sleep, positive on the side of the stored value, and a flip is
+  * a cell on the wrong side of VDD/2 at the end, after the wake.
   let side = 2 * stored - 1
-  let half = v(vdd)[length(v(vdd)) - 1] / 2
   let middle = rail_wave / 2
-  let asleep = time le 20n
+  let asleep = time le wake
   let flips = $flipcount
   let margin = $worstmargin
   let row = 0
@@ -68,7 +59,7 @@ while stored > -1
       set r = "$&row"
       set c = "$&col"
       let level = 0
-      let level = v(xmacro.xarray.x{$r}_{$c}.s)
+      let level = v(s{$r}_{$c})
       if length(level) lt 2
         echo "Error: cell $r $c has no waveform of S"
         let lacking = lacking + 1

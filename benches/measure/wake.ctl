@@ -1,19 +1,19 @@
 * Wake check, sleep phases, wake-up time and the retained row
 
 * time SLEEP at the pin against CLK
-* The third fall of CLK ends the write of row 15, and the ninth rise reads it after the wake.
+* The second fall of CLK ends the write of row 15, and the sixth rise reads it after the wake.
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = supply / 2
-meas tran clockfall when v(clk)=$&half fall=3
+meas tran clockfall when v(clk)=$&half fall=2
 meas tran sleeprise when v(sleep)=$&half rise=1
 meas tran sleepfall when v(sleep)=$&half fall=1
-meas tran readedge when v(clk)=$&half rise=9
+meas tran readedge when v(clk)=$&half rise=6
 let sleep_after_fall_ns = (sleeprise - clockfall) * 1e9
 let release_lead_ns = (readedge - sleepfall) * 1e9
 print sleep_after_fall_ns release_lead_ns
 
 * measure the release and the recovery of VDDA
-meas tran release when v(xdut.sleepl)=$&half fall=1
+meas tran release when v(xdut.xperiphery.sleepl)=$&half fall=1
 meas tran vdda_edge find v(xdut.vdda) at=$&readedge
 let nearly = supply * 0.95
 meas tran recovered when v(xdut.vdda)=$&nearly rise=1 from=$&release

@@ -81,26 +81,27 @@ def decode_case(name, title, expects, alias=None, glitch=None, drop=None):
     (HERE / f"{name}.sp").write_text("\n".join(lines))
 
 
-# access: reads of 1 after 0 at rising edge 4 and of 0 after 1 at edge 5
+# access: reads of 1 after 0 at rising edge 2 and of 0 after 1 at edge 3, each timed to the next edge
 def access_case(name, title, expects, rise=None, fall=None, extra=None, swapped=None, drop=None):
-    """rise and fall map a bit to its delay in ns, 1.30 and 1.10 unless given; extra adds
-    (ns after the first read edge, level) to a bit; the swapped bit falls at the read of 1."""
+    """rise and fall map a bit to its delay in ns, 1.30 and 1.10 unless given, or to None for a bit
+    that never moves; extra adds (ns after the first read edge, level) to a bit; the swapped bit
+    falls at the read of 1."""
     lines = [HEADER.format(title=title, measure="access")]
     lines += [f"* expect: {line}" for line in expects]
     lines += ["", CLOCK]
     for bit in range(16):
         one, zero = (0.0, SUPPLY) if bit == swapped else (SUPPLY, 0.0)
-        changes = [(edge(4) + (rise or {}).get(bit, 1.30), one), (edge(5) + (fall or {}).get(bit, 1.10), zero)]
-        changes += [(edge(4) + time, level) for time, level in (extra or {}).get(bit, [])]
+        delays = [(2, (rise or {}).get(bit, 1.30), one), (3, (fall or {}).get(bit, 1.10), zero)]
+        changes = [(edge(count) + delay, level) for count, delay, level in delays if delay is not None]
+        changes += [(edge(2) + time, level) for time, level in (extra or {}).get(bit, [])]
         if f"q{bit}" != drop:
             lines.append(f"VQ{bit} q{bit} 0 {pwl(changes, zero)}")
 
     # read wordline pair of row 15, opening 30 ps apart and closing -20 ps apart
-    wordlines = {"rwl15": (pwl([(edge(4) + 0.5, SUPPLY), (edge(4) + 10.5, 0.0)]), "VRWL"),
-                 "rwlb15": (pwl([(edge(4) + 0.53, 0.0), (edge(4) + 10.48, SUPPLY)], SUPPLY), "VRWLB")}
-    lines += ["", ".subckt wordlines"]
+    wordlines = {"rwl15": (pwl([(edge(2) + 0.5, SUPPLY), (edge(2) + 10.5, 0.0)]), "VRWL"),
+                 "rwlb15": (pwl([(edge(2) + 0.53, 0.0), (edge(2) + 10.48, SUPPLY)], SUPPLY), "VRWLB")}
     lines += [f"{source} {node} 0 {wave}" for node, (wave, source) in wordlines.items() if node != drop]
-    lines += [".ends", "XDUT wordlines", ".tran 10p 95n", ".end", ""]
+    lines += [".tran 10p 70n", ".end", ""]
     (HERE / f"{name}.sp").write_text("\n".join(lines))
 
 
@@ -167,7 +168,7 @@ def main():
                  ["errors 0 0.1", "settle_ns 3.1 0.02"], late=[(1, 3, 2.6), (3, 12, 3.1)])
     pattern_case("pattern_wrong_bits", "Pattern check, two bits read wrong",
                  ["errors 2 0.1", "settle_ns 2.0 0.02"], wrong=[(0, 0), (3, 9)])
-    pattern_case("pattern_missing_output", "Pattern check, one output missing", ["fail"], drop=15)
+    pattern_case("pattern_missing_output", "Pattern check, one output missing", ["fail errors settle_ns"], drop=15)
 
     decode_case("decode_clean", "Decode check, every row selected alone",
                 ["errors 0 0.1", "unselected_mv 0 1", "selected_mv 1200 1"])
@@ -177,11 +178,11 @@ def main():
                 ["errors 0 0.1", "unselected_mv 400 5"], glitch=(10, 7, 0.4))
     decode_case("decode_large_glitch", "Decode check, unselected read wordline glitches to 0.8 V",
                 ["errors 1 0.1", "unselected_mv 800 5"], glitch=(10, 7, 0.8))
-    decode_case("decode_missing_line", "Decode check, one wordline missing", ["fail"], drop="wwlb3")
+    decode_case("decode_missing_line", "Decode check, one wordline missing", ["fail errors unselected_mv selected_mv"], drop="wwlb3")
 
     access_case("access_clean", "Access check, every bit 1.30 ns rising and 1.10 ns falling",
                 ["access_rise_ns 1.30 0.01", "access_fall_ns 1.10 0.01", "access_ns 1.30 0.01",
-                 "rwl_open_skew_ps 30 2", "rwl_close_skew_ps -20 2"])
+                 "late_bits 0 0.1", "missing_bits 0 0.1", "rwl_open_skew_ps 30 2", "rwl_close_skew_ps -20 2"])
     access_case("access_rise_worse", "Access check, bit 0 slowest rising and bit 15 slowest falling",
                 ["access_rise_ns 1.90 0.01", "access_fall_ns 1.50 0.01", "access_ns 1.90 0.01"],
                 rise={0: 1.90, 9: 1.60}, fall={15: 1.50, 4: 1.40})
@@ -191,12 +192,21 @@ def main():
     access_case("access_glitch", "Access check, bit 5 rises at 1.0 ns, falls back and settles at 2.4 ns",
                 ["access_rise_ns 2.40 0.01", "access_fall_ns 1.10 0.01", "access_ns 2.40 0.01"],
                 rise={5: 2.40}, extra={5: [(1.00, SUPPLY), (1.60, 0.0)]})
+    access_case("access_late_bit", "Access check, bit 6 rises 10.3 ns after the edge, after CLK has fallen",
+                ["access_rise_ns 10.30 0.01", "access_fall_ns 1.10 0.01", "access_ns 10.30 0.01",
+                 "late_bits 1 0.1", "missing_bits 0 0.1"], rise={6: 10.30})
+    access_case("access_bit_never_rises", "Access check, bit 9 never rises, so neither read moves it",
+                ["access_rise_ns 20.00 0.01", "access_fall_ns 20.00 0.01", "access_ns 20.00 0.01",
+                 "late_bits 2 0.1", "missing_bits 2 0.1"], rise={9: None}, fall={9: None})
     access_case("access_swapped_bit", "Access check, bit 7 falls at the read of 1 and rises at the read of 0",
-                ["fail"], swapped=7)
-    access_case("access_bit_falls_back", "Access check, bit 3 rises at 1.3 ns and falls back at 2.0 ns", ["fail"],
+                ["access_ns 20.00 0.01", "missing_bits 2 0.1"], swapped=7)
+    access_case("access_bit_falls_back", "Access check, bit 3 rises at 1.3 ns and falls back at 2.0 ns",
+                ["access_rise_ns 20.00 0.01", "access_ns 20.00 0.01", "missing_bits 2 0.1"],
                 extra={3: [(2.00, 0.0)]})
-    access_case("access_missing_output", "Access check, one output missing", ["fail"], drop="q15")
-    access_case("access_missing_wordline", "Access check, read wordline complement missing", ["fail"], drop="rwlb15")
+    access_case("access_missing_output", "Access check, one output missing",
+                ["fail access_ns access_rise_ns access_fall_ns"], drop="q15")
+    access_case("access_missing_wordline", "Access check, read wordline complement missing",
+                ["fail rwl_open_skew_ps rwl_close_skew_ps"], drop="rwlb15")
 
     write_case("write_one_worse", "Write check, Q slower in the write of 1, S slower in the write of 0",
                ["s_one 1.0e-9 1e-11", "q_one 1.4e-9 1e-11", "s_zero 1.2e-9 1e-11", "q_zero 0.8e-9 1e-11",
@@ -209,19 +219,19 @@ def main():
                ["q_one 2.1e-9 1e-11", "write_one_ns 2.10 0.01", "write_ns 2.10 0.01"],
                one={"s": 1.0, "q": 0.9}, zero={"s": 1.0, "q": 1.0},
                extra={"q": [(WORDLINE[0] + 1.6, 0.0), (WORDLINE[0] + 2.1, SUPPLY)]})
-    write_case("write_q_falls_back", "Write check, Q reaches 90 % at 1.0 ns and falls back at 3.0 ns", ["fail"],
+    write_case("write_q_falls_back", "Write check, Q reaches 90 % at 1.0 ns and falls back at 3.0 ns", ["fail write_ns write_one_ns"],
                one={"s": 1.0, "q": 1.0}, zero={"s": 1.0, "q": 1.0}, extra={"q": [(WORDLINE[0] + 3.0, 0.0)]})
-    write_case("write_not_flipped", "Write check, Q keeps its 1 through the write of 0", ["fail"],
+    write_case("write_not_flipped", "Write check, Q keeps its 1 through the write of 0", ["fail write_ns write_zero_ns"],
                one={"s": 1.0, "q": 1.0}, zero={"s": 1.0, "q": 12.0})
-    write_case("write_missing_node", "Write check, storage node S missing", ["fail"],
+    write_case("write_missing_node", "Write check, storage node S missing", ["fail write_ns"],
                one={"s": 1.0, "q": 1.0}, zero={"s": 1.0, "q": 1.0}, drop="s")
 
     power_case("power_clean", "Power check, 50 uA at 1.08 V over the window, every read right",
                ["power_uw 54.0 0.1", "read_errors 0 0.1"])
     power_case("power_read_errors", "Power check, bit 0 wrong in the first read and bit 1 in the last",
                ["power_uw 54.0 0.1", "read_errors 2 0.1"], wrong=[(1, 0), (4, 1)])
-    power_case("power_missing_output", "Power check, bit 1 missing", ["fail"], drop=1)
-    power_case("power_missing_supply", "Power check, macro supply source renamed", ["fail"], supply_name="VDDX")
+    power_case("power_missing_output", "Power check, bit 1 missing", ["fail power_uw read_errors"], drop=1)
+    power_case("power_missing_supply", "Power check, macro supply source renamed", ["fail power_uw"], supply_name="VDDX")
 
     for path in sorted(HERE.glob("*.sp")):
         print(f"make_cases: {path.name}")

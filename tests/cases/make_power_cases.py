@@ -48,11 +48,11 @@ def crossing(pairs, level, after):
     raise ValueError("no crossing")
 
 
-# wake: VDD ramps up over 1 ns, row 0 is written at edge 1 and read at edge 2,
-# row 15 is written at edge 3, CLK falls at 55.05 ns, sleep, row 15 is read at
-# edge 9; the latched SLEEP follows the pin by 0.3 ns on entry and 0.2 ns on release
-FALL = edge(3) + 10.0
-READ = edge(9)
+# wake: VDD ramps up over 1 ns, row 0 is read at edge 1, row 15 is written at
+# edge 2, CLK falls at 35.05 ns, sleep, row 15 is read at edge 6; the latched
+# SLEEP follows the pin by 0.3 ns on entry and 0.2 ns on release
+FALL = edge(2) + 10.0
+READ = edge(6)
 
 
 def wake_case(name, title, expects, after=0.1, lead=0.5, delays=None, stale=(), unread=(), lost=(),
@@ -80,28 +80,29 @@ def wake_case(name, title, expects, after=0.1, lead=0.5, delays=None, stale=(), 
 
     # draw the outputs, high from power-up until the read of row 0
     for bit in range(16):
-        changes = [] if bit in stale else [(edge(2) + 1.1, 0.0)]
+        changes = [] if bit in stale else [(edge(1) + 1.1, 0.0)]
         if bit not in unread:
             changes.append((READ + (delays or {}).get(bit, 1.3), SUPPLY))
         changes += [(READ + time, level) for time, level in (extra or {}).get(bit, [])]
         if f"q{bit}" not in drop:
             lines.append(f"VQ{bit} q{bit} 0 {pwl(changes, SUPPLY)}")
 
-    # place the latched SLEEP, VDDA and the cells of row 15, written 1 at edge 3
+    # place the latched SLEEP, VDDA and the cells of row 15, written 1 at edge 2
     lines += ["", ".subckt cell drive", "ES s 0 drive 0 1", ".ends", "", ".subckt row"]
     for bit in range(16):
-        changes = [(edge(3) + 1.0, SUPPLY)] + ([(100.0, 0.0)] if bit in lost else [])
+        changes = [(edge(2) + 1.0, SUPPLY)] + ([(70.0, 0.0)] if bit in lost else [])
         if f"x15_{bit}" not in drop:
             lines += [f"VS{bit} drive{bit} 0 {pwl(changes)}", f"x15_{bit} drive{bit} cell"]
-    lines += [".ends", "", ".subckt path"]
+    lines += [".ends", "", ".subckt periphery"]
     if "sleepl" not in drop:
         lines.append("VSLEEPL sleepl 0 " + pwl([(enter + 0.3, SUPPLY), (release, 0.0)]))
-    lines += [f"VVDDA vdda 0 {points(rail)}", "xarray row", ".ends", "XDUT path", ".tran 10p 177n", ".end", ""]
+    lines += [".ends", "", ".subckt path", "xperiphery periphery"]
+    lines += [f"VVDDA vdda 0 {points(rail)}", "xarray row", ".ends", "XDUT path", ".tran 10p 118n", ".end", ""]
     write(name, lines)
 
 
-# retention: one run per stored value, asleep to 20 ns, awake to 40 ns; the
-# figures average over 10 to 20 ns, and the margin spans 0 to 20 ns
+# retention: one run per stored value, asleep to 20.1 ns, awake to 40 ns; the
+# figures average over the second half of the sleep, and the margin spans all of it
 def sleep_rail(drop):
     """VDDA settling 80 mV low, then drop volts under VRET from 9.5 ns, then on VDD."""
     return [(0, RETENTION - 0.08), (9, RETENTION - 0.08), (9.5, RETENTION - drop), (20.2, RETENTION - drop),
@@ -143,19 +144,16 @@ def retention_case(name, title, runs, expects=None, drop=()):
                   for row, col in cells]
     lines.append(".endif")
 
-    # place 256 cells whose S is VDDA times the stored value plus its move
-    ports = " ".join(f"f{row}_{col}" for row, col in cells)
-    lines += ["", ".subckt cell supply stored move", "BS s 0 V = v(supply)*(v(stored) + v(move))", ".ends", "",
-              f".subckt array supply stored {ports}", "VSTILL still 0 0"]
+    # 256 storage nodes at the top level, each VDDA times the stored value plus its move
+    rail = "vddax" if "vdda" in drop else "vdda"
+    lines += ["", f"E{rail.upper()} {rail} 0 rail 0 1", "VSTILL still 0 0",
+              f"VSLEEP sleep 0 {points([(0, SUPPLY), (20.05, SUPPLY), (20.15, 0), (40, 0)])}"]
     for row in range(16):
         for col in range(16):
             if (row, col) not in drop:
                 move = f"f{row}_{col}" if (row, col) in cells else "still"
-                lines.append(f"x{row}_{col} supply stored {move} cell")
-    rail = "vddax" if "vdda" in drop else "vdda"
-    lines += [".ends", "", f".subckt macro rail stored {ports}", f"E{rail.upper()} {rail} 0 rail 0 1",
-              f"xarray {rail} stored {ports} array", ".ends", f"XMACRO rail stored {ports} macro",
-              ".tran 0.5n 40n", ".end", ""]
+                lines.append(f"BS{row}_{col} s{row}_{col} 0 V = v({rail})*(v(stored) + v({move}))")
+    lines += [".tran 0.5n 40n", ".end", ""]
     write(name, lines)
 
 
@@ -169,13 +167,13 @@ def main():
               extra={4: [(1.5, 0.0), (2.0, SUPPLY)]}, delays={4: 1.0})
     wake_case("wake_read_errors", "Wake check, bits 2 and 11 stay low in the wake read",
               ["read_errors 2 0.1", "flips 0 0.1", "release_lead_ns 0.50 0.01"], unread=(2, 11))
-    wake_case("wake_stale_high", "Wake check, bit 5 keeps its power-up 1 through the read of row 0", ["fail"],
+    wake_case("wake_stale_high", "Wake check, bit 5 keeps its power-up 1 through the read of row 0", ["fail wake_ns"],
               stale=(5,))
     wake_case("wake_flips", "Wake check, cells 3 and 12 of row 15 fall in sleep",
               ["read_errors 0 0.1", "flips 2 0.1"], lost=(3, 12))
-    wake_case("wake_missing_output", "Wake check, output 7 missing", ["fail"], drop=("q7",))
-    wake_case("wake_missing_cell", "Wake check, cell 15 of row 15 missing", ["fail"], drop=("x15_15",))
-    wake_case("wake_missing_release", "Wake check, latched SLEEP missing", ["fail"], drop=("sleepl",))
+    wake_case("wake_missing_output", "Wake check, output 7 missing", ["fail wake_ns read_errors"], drop=("q7",))
+    wake_case("wake_missing_cell", "Wake check, cell 15 of row 15 missing", ["fail wake_ns flips"], drop=("x15_15",))
+    wake_case("wake_missing_release", "Wake check, latched SLEEP missing", ["fail vdda_recover_ns wake_ns"], drop=("sleepl",))
 
     # Dips lie inside the sleep window but away from its end, and each case
     # holds a deeper dip after the wake that must not count.
@@ -190,10 +188,10 @@ def main():
                    {1: (6.0, 0.020, {(2, 3): [(15, 1.0)], (11, 8): [(25, 1.0)]}),
                     0: (6.0, 0.020, {(7, 14): [(25, 1.0)], (3, 3): late})})
     flat = {1: (6.0, 0.020, {(0, 0): late}), 0: (6.0, 0.020, {(0, 0): late})}
-    retention_case("retention_missing_cell", "Retention check, cell 7 of row 9 missing", flat, ["fail"], drop=((9, 7),))
-    retention_case("retention_missing_supply", "Retention check, retention source renamed", flat, ["fail"],
+    retention_case("retention_missing_cell", "Retention check, cell 7 of row 9 missing", flat, ["fail iret_na flips s_margin_mv"], drop=((9, 7),))
+    retention_case("retention_missing_supply", "Retention check, retention source renamed", flat, ["fail iret_na"],
                    drop=("VRET",))
-    retention_case("retention_missing_rail", "Retention check, array rail named otherwise", flat, ["fail"],
+    retention_case("retention_missing_rail", "Retention check, array rail named otherwise", flat, ["fail iret_na vdda_drop_mv"],
                    drop=("vdda",))
 
 
