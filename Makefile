@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/havloop.toml
 CORNER ?= tt
 
-.PHONY: all netlists cases check-generated pattern bench test signoff clean layout layout-plots margins margins-test
+.PHONY: all netlists cases check-generated pattern bench test signoff crossings clean layout layout-plots margins margins-test
 
 all: netlists cases
 
@@ -20,7 +20,7 @@ cases:
 
 # the committed netlists and cases must be what the generators write
 check-generated: netlists cases
-	@changed=$$(git status --porcelain -- circuits/ tests/cases/); \
+	@changed=$$(git status --porcelain -- circuits/ benches/include/ tests/cases/); \
 	if [ -n "$$changed" ]; then echo "generated files differ from the committed ones:"; echo "$$changed"; exit 1; fi
 
 # one bench at one corner, for example: make bench BENCH=access CORNER=ss
@@ -31,12 +31,17 @@ pattern:
 	signoff sim $(CONFIG) pattern --corner $(CORNER)
 
 # the whole sign-off, as CI runs it
-signoff: check-generated
+signoff: check-generated layout
 	tests/signoff.sh
 
-test: check-generated
+test: check-generated layout
 	tests/measures.sh
+	$(MAKE) margins-test margins
 	tests/signoff.sh
+
+# shortest bench of each block at the crossings of the specification's ranges, outside CI
+crossings:
+	signoff/crossings/run.sh
 
 # layout margins of the drawn array
 margins:

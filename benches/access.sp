@@ -3,10 +3,20 @@
 
 * The array sits at the deck's top level beside the periphery, so that the
 * extracted array takes its place and the .ic names below reach its nodes.
-* Row 15 is preset to 0xFFFF and every other row to 0x0000, and only reads are
-* simulated: row 0 at 4 ns, row 15 at 24 ns (1 after 0), row 0 at 44 ns
+* Row 15 is preset to 0xFFFF, every other row to 0x0000 and every Q to 0, and
+* only reads are simulated: row 15 at 4 ns (1 after 0) and row 0 at 24 ns
 * (0 after 1), each timed up to the next rising edge.
 .include include/access_preset.sp
+
+* output latches holding 0
+.ic v(xperiphery.xrr0.z)={vdd} v(xperiphery.xrr0.zb)=0 v(xperiphery.xrr1.z)={vdd} v(xperiphery.xrr1.zb)=0
+.ic v(xperiphery.xrr2.z)={vdd} v(xperiphery.xrr2.zb)=0 v(xperiphery.xrr3.z)={vdd} v(xperiphery.xrr3.zb)=0
+.ic v(xperiphery.xrr4.z)={vdd} v(xperiphery.xrr4.zb)=0 v(xperiphery.xrr5.z)={vdd} v(xperiphery.xrr5.zb)=0
+.ic v(xperiphery.xrr6.z)={vdd} v(xperiphery.xrr6.zb)=0 v(xperiphery.xrr7.z)={vdd} v(xperiphery.xrr7.zb)=0
+.ic v(xperiphery.xrr8.z)={vdd} v(xperiphery.xrr8.zb)=0 v(xperiphery.xrr9.z)={vdd} v(xperiphery.xrr9.zb)=0
+.ic v(xperiphery.xrr10.z)={vdd} v(xperiphery.xrr10.zb)=0 v(xperiphery.xrr11.z)={vdd} v(xperiphery.xrr11.zb)=0
+.ic v(xperiphery.xrr12.z)={vdd} v(xperiphery.xrr12.zb)=0 v(xperiphery.xrr13.z)={vdd} v(xperiphery.xrr13.zb)=0
+.ic v(xperiphery.xrr14.z)={vdd} v(xperiphery.xrr14.zb)=0 v(xperiphery.xrr15.z)={vdd} v(xperiphery.xrr15.zb)=0
 
 * 1 TOhm from every node to ground, so the operating point converges at ss and -20 C
 .options rshunt=1e12 klu
@@ -24,12 +34,13 @@ XBCLKF clkf clk_src vdd 0 sg13g2_buf_4
 VRST rst_src 0 PWL(0 0 2n 0 2.1n {vdd})
 XBRST rstb rst_src vdd 0 sg13g2_buf_2
 
-* Address flops: reset to row 0, then row 15 captured at 4 ns and row 0 at 24 ns.
-VA a_in 0 PWL(0 {vdd} 14n {vdd} 14.1n 0)
-XFA0 a0 clkf a_in rstb vdd 0 sg13g2_dfrbpq_1
-XFA1 a1 clkf a_in rstb vdd 0 sg13g2_dfrbpq_1
-XFA2 a2 clkf a_in rstb vdd 0 sg13g2_dfrbpq_1
-XFA3 a3 clkf a_in rstb vdd 0 sg13g2_dfrbpq_1
+* Address flops, from their inverted outputs: row 15 from reset, then row 0
+* captured at 4 ns.
+VA a_in 0 {vdd}
+XFA0 a_q0 a0 clkf a_in rstb vdd 0 sg13g2_dfrbp_1
+XFA1 a_q1 a1 clkf a_in rstb vdd 0 sg13g2_dfrbp_1
+XFA2 a_q2 a2 clkf a_in rstb vdd 0 sg13g2_dfrbp_1
+XFA3 a_q3 a3 clkf a_in rstb vdd 0 sg13g2_dfrbp_1
 
 * read only, awake, data low
 XTIE low vdd 0 sg13g2_tielo
@@ -69,7 +80,7 @@ XLQ14 ql14 q14 vdd 0 sg13g2_buf_1
 XLQ15 ql15 q15 vdd 0 sg13g2_buf_1
 
 .save v(clk) v(vdd) v(rwl15) v(rwlb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.tran 0.1n 64.5n
+.tran 0.1n 44.5n
 
 .control
 run

@@ -78,6 +78,8 @@ XLQ14 ql14 q14 vdd 0 sg13g2_buf_1
 XLQ15 ql15 q15 vdd 0 sg13g2_buf_1
 
 .save v(clk) v(vddm) v(q0) v(q1) i(VDDM)
+* KLU cuts the time of each iteration on this netlist by a third
+.options klu
 .tran 0.5n 204n
 
 .control

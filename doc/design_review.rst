@@ -106,6 +106,8 @@ Findings of the plan review
 Cases of the second reading
 ---------------------------
 
+These cases were found by the project itself and are numbered R1 to R3.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -115,7 +117,7 @@ Cases of the second reading
      - Severity
      - Fix
      - Covered by
-   * - 12
+   * - R1
      - SLEEP may fall just before a rising edge, and that edge reads the
        array before VDDA has recovered from the retention rail.
      - major
@@ -126,7 +128,7 @@ Cases of the second reading
        asks for 0.5 ns.
      - wake bench, which releases SLEEP exactly 0.5 ns before the read edge
        and reads 0xFFFF onto bitlines held low.
-   * - 13
+   * - R2
      - Rows 0, 5, 10 and 15 have A[3:2] equal to A[1:0], so the pattern
        cannot see a decoder that ignores half of the address.
      - major
@@ -135,7 +137,7 @@ Cases of the second reading
        wordline pair may be active.
      - decode bench at every corner, and the synthetic case
        decode_upper_aliased of its measurement.
-   * - 14
+   * - R3
      - Retention current is checked only at VDD 1.32 V, where the PMOS
        back-bias is largest (0.57 V). At 1.08 V it is only 0.33 V. Hold
        margin at fs is never run at 1.32 V.
@@ -144,3 +146,119 @@ Cases of the second reading
        hold_snm_high_vdd (fs, VDD 1.32 V). The back-bias range is 0.33 to
        0.57 V.
      - retention and hold benches under those rows.
+
+Review of the first landed macro
+--------------------------------
+
+The landed netlists and benches were read, and each case below was run on
+scratch decks built from the landed blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - An unread column floats while the macro is awake. Its RBL settles
+       where the leakage of ones and zeros balances (0.68 V within about
+       7 us at ff, 85 C) and the receiver's bitline inverter draws up to
+       20.6 uA, about 0.33 mA over 16 columns.
+     - serious
+     - RBL is held low outside a read by an NMOS on CLKDB in every receiver.
+       CLKDB falls at the rising edge of CLK and rises only after the
+       replica of the wordline path has fallen, which now has two slow
+       stages so that the hold turns on after the far read wordline has
+       closed.
+     - idle bench, project row idle_receiver (at most 0.1 uA a column, every
+       corner).
+   * - 13
+     - The first read after a wake reaches the array with VDDA still near
+       VRET, and no mismatch sample of the disturb row sees it.
+     - major
+     - The disturb bench reads 0xFFFF as the first read after a release at
+       the 0.5 ns SLEEP lead, with VDDA rising from VRET through the macro's
+       own switch.
+     - disturb bench, row read_disturb (40 samples, 5 corners).
+   * - 14
+     - Retention current without mismatch was 326.9 nA, and five mismatch
+       samples drew up to 395.7 nA against 400 nA.
+     - major
+     - The write and read NMOS of the cell are 0.2 um wide, where SG13G2's
+       narrow-width effect gives the least leakage (see Design failures).
+     - retention bench, project row retention_current_mismatch (ff, 5
+       samples).
+   * - 15
+     - CI took 42 minutes and 323 CPU-minutes before the layout was added.
+     - major
+     - Lighter disturb netlist, retention on the array with the switch and
+       the line holds, access on two reads with preset data, KLU and trimmed
+       transients in the long benches, and faults aimed at one-corner rows.
+     - bench table of the README, .ci/run time.
+   * - 16
+     - A must-fail case of the measurement tests passed on any error line.
+     - minor
+     - Each must-fail case names the figures that must be absent, and
+       tests/measures.sh fails the case if any of them is printed. This
+       found three measurements that printed figures from partial inputs.
+     - tests/measures.sh.
+
+Review of the plan for the drawn array
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The access bench instantiated the critical-path top level, which no
+       layout key reaches, so read access would have stayed a schematic
+       figure.
+     - serious
+     - The access bench instantiates the array at its top level beside the
+       periphery (havloop_periphery), presets the data by .ic and simulates
+       two reads. The whole-macro top level lost the estimated wire loads,
+       and the critical-path netlist keeps them.
+     - access bench, row read_access at 5 corners and both temperatures on
+       the extracted array.
+   * - 18
+     - Hierarchical .ic and probe names built at run time do not reach the
+       extracted array, and the retention runs would fail.
+     - serious
+     - The retention bench instantiates the array at its top level. Its
+       .ic presets and one follower for every storage node are typed out by
+       circuits/generate.py into benches/include/.
+     - retention bench at ff with the layout key, run before the change
+       landed (281.3 nA, 0 flips).
+   * - 19
+     - A late output printed an Error line and no figure, which counts as a
+       crash and not as a caught fault.
+     - serious
+     - Each bit is timed up to the next rising edge. A bit still wrong there
+       counts as missing and takes the whole window as its delay, and a bit
+       that settles after CLK falls counts as late.
+     - access measurement cases access_late_bit (10.3 ns) and
+       access_bit_never_rises.
+   * - 20
+     - With the layout, the model and the controller, the main batch would
+       reach about 199 CPU-minutes, past 30 minutes on 8 cores.
+     - serious
+     - As for 15. Each circuit fault aims at a one-corner project row
+       (retention_rail_tt for the retention-phase fault).
+     - bench table of the README, .ci/run time.
+   * - 21
+     - A keeper on RBL would return the previous word for a read that selects
+       no row, so March C- would miss a dead row.
+     - serious
+     - RBL is held low outside a read, so such a read returns 0.
+     - idle and pattern benches. The model's answer and the self-test's
+       address-decoder cases are open until the model and the controller
+       are built.

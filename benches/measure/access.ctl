@@ -4,13 +4,13 @@
 meas tran supply find v(vdd) at=2n
 let half = supply / 2
 
-* read edges, 1 after 0 at the second rising edge and 0 after 1 at the third
-meas tran rise_edge when v(clk)=$&half rise=2
-meas tran fall_edge when v(clk)=$&half rise=3
-meas tran rise_stop when v(clk)=$&half rise=3
-meas tran fall_stop when v(clk)=$&half rise=4
-meas tran rise_close when v(clk)=$&half fall=2
-meas tran fall_close when v(clk)=$&half fall=3
+* read edges, 1 after 0 at the first rising edge and 0 after 1 at the second
+meas tran rise_edge when v(clk)=$&half rise=1
+meas tran fall_edge when v(clk)=$&half rise=2
+meas tran rise_stop when v(clk)=$&half rise=2
+meas tran fall_stop when v(clk)=$&half rise=3
+meas tran rise_close when v(clk)=$&half fall=1
+meas tran fall_close when v(clk)=$&half fall=2
 let rise_value = 1
 let fall_value = 0
 

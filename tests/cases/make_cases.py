@@ -81,7 +81,7 @@ def decode_case(name, title, expects, alias=None, glitch=None, drop=None):
     (HERE / f"{name}.sp").write_text("\n".join(lines))
 
 
-# access: reads of 1 after 0 at rising edge 2 and of 0 after 1 at edge 3, each timed to the next edge
+# access: reads of 1 after 0 at rising edge 1 and of 0 after 1 at edge 2, each timed to the next edge
 def access_case(name, title, expects, rise=None, fall=None, extra=None, swapped=None, drop=None):
     """rise and fall map a bit to its delay in ns, 1.30 and 1.10 unless given, or to None for a bit
     that never moves; extra adds (ns after the first read edge, level) to a bit; the swapped bit
@@ -91,17 +91,17 @@ def access_case(name, title, expects, rise=None, fall=None, extra=None, swapped=
     lines += ["", CLOCK]
     for bit in range(16):
         one, zero = (0.0, SUPPLY) if bit == swapped else (SUPPLY, 0.0)
-        delays = [(2, (rise or {}).get(bit, 1.30), one), (3, (fall or {}).get(bit, 1.10), zero)]
+        delays = [(1, (rise or {}).get(bit, 1.30), one), (2, (fall or {}).get(bit, 1.10), zero)]
         changes = [(edge(count) + delay, level) for count, delay, level in delays if delay is not None]
-        changes += [(edge(2) + time, level) for time, level in (extra or {}).get(bit, [])]
+        changes += [(edge(1) + time, level) for time, level in (extra or {}).get(bit, [])]
         if f"q{bit}" != drop:
             lines.append(f"VQ{bit} q{bit} 0 {pwl(changes, zero)}")
 
     # read wordline pair of row 15, opening 30 ps apart and closing -20 ps apart
-    wordlines = {"rwl15": (pwl([(edge(2) + 0.5, SUPPLY), (edge(2) + 10.5, 0.0)]), "VRWL"),
-                 "rwlb15": (pwl([(edge(2) + 0.53, 0.0), (edge(2) + 10.48, SUPPLY)], SUPPLY), "VRWLB")}
+    wordlines = {"rwl15": (pwl([(edge(1) + 0.5, SUPPLY), (edge(1) + 10.5, 0.0)]), "VRWL"),
+                 "rwlb15": (pwl([(edge(1) + 0.53, 0.0), (edge(1) + 10.48, SUPPLY)], SUPPLY), "VRWLB")}
     lines += [f"{source} {node} 0 {wave}" for node, (wave, source) in wordlines.items() if node != drop]
-    lines += [".tran 10p 70n", ".end", ""]
+    lines += [".tran 10p 50n", ".end", ""]
     (HERE / f"{name}.sp").write_text("\n".join(lines))
 
 

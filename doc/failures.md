@@ -83,3 +83,24 @@ timed the first rise of each Q after the wake edge. Where power-up left row 0
 at ones, Q was already high and no rise was found. The bench now writes
 0x0000 into row 0 and reads it before the sleep, so every Q is low when the
 wake read starts.
+
+## Retention current near its limit over mismatch (retention bench, ff, 85 C)
+
+Five mismatch samples of the landed cell drew 375.7 to 395.7 nA from the
+retention rail against the 400 nA limit, because each cell's leakage grows on
+average with its threshold spread. A stored 1 leaked through four paths, and
+three of them were NMOS at 0.15 um. SG13G2's narrow-width effect makes a
+0.15 um NMOS leak 0.40 nA at ff, 85 C and 0.75 V, against 0.32 nA at 0.2 um.
+The write and read NMOS are now 0.2 um wide. The read NMOS pulls Q no harder
+than before (the static rule margin moved by less than 3 mV), and the write
+gate is a little stronger. The worst of five samples is now 329.2 nA on the
+extracted array.
+
+## Measurements printed figures from missing waveforms (measurement tests)
+
+Once every must-fail case had to show that its figure is absent, the pattern,
+decode and power measurements failed their own missing-waveform cases. Each
+printed an error and then a figure built from the waveforms that were there,
+so a run with a missing output could still be judged on a partial count. The
+three measurements now check every waveform first and print no figure when
+one is missing.
