@@ -24,8 +24,18 @@ XMCR2 VDD RW VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 * margin stages, so the latches open well after the far write wordline has fallen
 XMPR2 RM RW VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMNR2 RM RW VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMPR3 CLKR RM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMNR3 CLKR RM VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* Two slow stages delay only the fall of CLKR, so CLKDB, which also holds
+* every RBL low, rises after the far read wordline has closed. Without them
+* the RBL hold turned on 80 to 180 ps before RWL had fallen to 10 % (ff at
+* 85 C, ss at -20 C). The replica has no stage for the read enable, which
+* the read wordline has. Long channels set the delay and leak only from VDD.
+XMPR8 RMA RM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNR8 RMA RM VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1
+XMPR9 RMB RMA VDD VDD sg13_lv_pmos w=0.15u l=0.8u ng=1
+XMNR9 RMB RMA VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPR3 CLKR RMB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNR3 CLKR RMB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * CLKD = CLK or CLKR, so it rises with CLK and falls with the replica
 * The NOR takes the pin itself and a strong pull-down, so the data latches

@@ -1,9 +1,16 @@
 * Read receiver, skewed inverter into a static output latch
 
-.subckt read_receiver RBL REN SLEEP Q VDD VSS
+.subckt read_receiver RBL REN HOLD SLEEP Q VDD VSS
 
 * RBL hold in sleep, against the leakage of 16 read gates
 XMNH RBL SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* RBL hold between reads
+* HOLD falls at the rising edge and rises only after the read wordline has
+* fallen. A floating RBL settles where the leakage of ones and zeros balances
+* and the bitline inverter then draws crowbar current. A keeper is not used
+* because it would return the previous word when no row is selected.
+XMNB RBL HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * bitline inverter, trip a little below mid-rail for the slower rising RBL
 XMPS Y RBL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1

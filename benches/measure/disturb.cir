@@ -1,7 +1,8 @@
 * Read disturb, trip-point followers
 
-* supply of this corner
+* supplies of this corner
 .csparam vsup={vdd}
+.csparam vretention={vret}
 
 * Tie each cell's S to a copy of its SB through 1 mOhm, so that the DC runs
 * before the transient settle S = SB at the trip point of inverter 1. The
@@ -70,8 +71,37 @@ ETB14 etb14 0 xb14.sb 0 1
 RTB14 etb14 xb14.s 1m
 ETB15 etb15 0 xb15.sb 0 1
 RTB15 etb15 xb15.s 1m
+ETC0 etc0 0 xc0.sb 0 1
+RTC0 etc0 xc0.s 1m
+ETC1 etc1 0 xc1.sb 0 1
+RTC1 etc1 xc1.s 1m
+ETC2 etc2 0 xc2.sb 0 1
+RTC2 etc2 xc2.s 1m
+ETC3 etc3 0 xc3.sb 0 1
+RTC3 etc3 xc3.s 1m
+ETC4 etc4 0 xc4.sb 0 1
+RTC4 etc4 xc4.s 1m
+ETC5 etc5 0 xc5.sb 0 1
+RTC5 etc5 xc5.s 1m
+ETC6 etc6 0 xc6.sb 0 1
+RTC6 etc6 xc6.s 1m
+ETC7 etc7 0 xc7.sb 0 1
+RTC7 etc7 xc7.s 1m
+ETC8 etc8 0 xc8.sb 0 1
+RTC8 etc8 xc8.s 1m
+ETC9 etc9 0 xc9.sb 0 1
+RTC9 etc9 xc9.s 1m
+ETC10 etc10 0 xc10.sb 0 1
+RTC10 etc10 xc10.s 1m
+ETC11 etc11 0 xc11.sb 0 1
+RTC11 etc11 xc11.s 1m
+ETC12 etc12 0 xc12.sb 0 1
+RTC12 etc12 xc12.s 1m
+ETC13 etc13 0 xc13.sb 0 1
+RTC13 etc13 xc13.s 1m
+ETC14 etc14 0 xc14.sb 0 1
+RTC14 etc14 xc14.s 1m
+ETC15 etc15 0 xc15.sb 0 1
+RTC15 etc15 xc15.s 1m
 ETS1 ets1 0 xs1.sb 0 1
 RTS1 ets1 xs1.s 1m
-ETS0 ets0 0 xs0.sb 0 1
-RTS0 ets0 xs0.s 1m
-

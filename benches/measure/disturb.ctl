@@ -1,34 +1,56 @@
 * Read disturb, flips and margins to the trip point
 
-* keep the supplies, the read path and every S and Q
-save vdda vdd clk ren rwla rwlb rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xa0.s xa1.s xa2.s xa3.s xa4.s xa5.s xa6.s xa7.s xa8.s xa9.s xa10.s xa11.s xa12.s xa13.s xa14.s xa15.s xb0.s xb1.s xb2.s xb3.s xb4.s xb5.s xb6.s xb7.s xb8.s xb9.s xb10.s xb11.s xb12.s xb13.s xb14.s xb15.s xs1.q xs0.q xs1.s xs0.s
+* keep the supplies, the pins, the two full receivers, every S, and Q of row C and XS1
+save vdda vdd clk sleep q0 q15 xa0.s xa1.s xa2.s xa3.s xa4.s xa5.s xa6.s xa7.s xa8.s xa9.s xa10.s xa11.s xa12.s xa13.s xa14.s xa15.s xb0.s xb1.s xb2.s xb3.s xb4.s xb5.s xb6.s xb7.s xb8.s xb9.s xb10.s xb11.s xb12.s xb13.s xb14.s xb15.s xc0.s xc1.s xc2.s xc3.s xc4.s xc5.s xc6.s xc7.s xc8.s xc9.s xc10.s xc11.s xc12.s xc13.s xc14.s xc15.s xc0.q xc1.q xc2.q xc3.q xc4.q xc5.q xc6.q xc7.q xc8.q xc9.q xc10.q xc11.q xc12.q xc13.q xc14.q xc15.q xs1.s xs1.q
 
-* find the trip points at VDD and at VDD - 0.15 V
-op
-let vdda_hi = v(vdda)
-let vms1 = v(xs1.s)
-let vms0 = v(xs0.s)
+* Find the trip points with VDDA at VRET, where the first read after a wake
+* starts, at the middle of its swing and at VDD, by sweeping the retention
+* rail while the switch is still in sleep. One sweep starts each point from
+* the last, where separate operating points each needed gmin stepping. Rows A
+* and B follow VDDA piecewise linearly between the three during the run (a
+* straight line from VRET to VDD read up to 11 mV low at ff); row C and XS1
+* sit on VDD.
+let rail_step = 0.499999 * (vsup - vretention)
+dc vret $&vretention $&vsup $&rail_step
+let rails = v(vdda)
+let bad_trips = 0
+if length(rails) ne 3
+  echo "Error: the trip-point sweep did not give three rails"
+  let bad_trips = 1
+end
+let vdda_lo = rails[0]
+let vdda_mid = rails[1]
+let vdda_hi = rails[2]
+let vms1 = v(xs1.s)[2]
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let vmc$i = v(xc{$i}.s)[2]
+end
 foreach r a b
   foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let vh$r$i = v(x$r{$i}.s)
+    let vl$r$i = v(x$r{$i}.s)[0]
+    let vm$r$i = v(x$r{$i}.s)[1]
+    let vh$r$i = v(x$r{$i}.s)[2]
   end
 end
-let vdd_lo = vsup - 0.15
-alter vdd = $&vdd_lo
-op
-let vdda_lo = v(vdda)
-foreach r a b
-  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let vl$r$i = v(x$r{$i}.s)
-  end
-end
+alter vret = $&vretention
 
 * Leave the figures unset if a trip point lies outside the middle 90 % of
-* the rail. A follower on an inverter that does not answer settles at a rail,
+* its rail. A follower on an inverter that does not answer settles at a rail,
 * and the margins of its cell would then be taken against that rail.
-let bad_trips = 0
-foreach name vms1 vms0 vha0 vha1 vha2 vha3 vha4 vha5 vha6 vha7 vha8 vha9 vha10 vha11 vha12 vha13 vha14 vha15 vhb0 vhb1 vhb2 vhb3 vhb4 vhb5 vhb6 vhb7 vhb8 vhb9 vhb10 vhb11 vhb12 vhb13 vhb14 vhb15
-  let trip = op1.$name / op1.vdda_hi
+foreach r a b
+  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let trip_hi = vh$r$i / vdda_hi
+    let trip_mid = vm$r$i / vdda_mid
+    let trip_lo = vl$r$i / vdda_lo
+    let outside = (trip_hi lt 0.05) or (trip_hi gt 0.95) or (trip_mid lt 0.05) or (trip_mid gt 0.95)
+    if outside or (trip_lo lt 0.05) or (trip_lo gt 0.95)
+      echo "Error: trip point of x$r$i lies outside the middle of the rail"
+      let bad_trips = bad_trips + 1
+    end
+  end
+end
+foreach name vms1 vmc0 vmc1 vmc2 vmc3 vmc4 vmc5 vmc6 vmc7 vmc8 vmc9 vmc10 vmc11 vmc12 vmc13 vmc14 vmc15
+  let trip = $name / vsup
   if (trip lt 0.05) or (trip gt 0.95)
     echo "Error: trip point $name lies outside the middle of the rail"
     let bad_trips = bad_trips + 1
@@ -36,31 +58,55 @@ foreach name vms1 vms0 vha0 vha1 vha2 vha3 vha4 vha5 vha6 vha7 vha8 vha9 vha10 v
 end
 
 * run the transient with the followers let go
-alter vdd = $&vsup
-foreach r a b
+foreach r a b c
   foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter rt$r$i = 1e15
   end
 end
 alter rts1 = 1e15
-alter rts0 = 1e15
-tran 100p 78n
 
-* mark the read windows, rising edge to 2 ns after the falling edge
-let wa = (time ge 44e-9) and (time le 56e-9)
-let wb = ((time ge 24e-9) and (time le 36e-9)) or ((time ge 64e-9) and (time le 76e-9))
+tran 500p 32.6n
 
-* mark the receiver samples late in each high phase: 0 (row B), 1 (row A), 0 (row B)
-let wq0 = ((time ge 33e-9) and (time le 33.5e-9)) or ((time ge 73e-9) and (time le 73.5e-9))
-let wq1 = (time ge 53e-9) and (time le 53.5e-9)
+* Find the release and the two read edges. Each starts at -1, because a
+* failed measure keeps its old value.
+let missing = dc1.bad_trips
+let half = vsup / 2
+let last = length(time) - 1
+let release = -1
+let edge1 = -1
+let fall1 = -1
+let edge2 = -1
+meas tran release when v(sleep)=$&half fall=1
+meas tran edge1 when v(clk)=$&half rise=1
+meas tran fall1 when v(clk)=$&half fall=1
+meas tran edge2 when v(clk)=$&half rise=2
+if (release lt 0) or (edge1 lt 0) or (fall1 lt 0) or (edge2 lt 0)
+  echo "Error: the release or a read edge was not found"
+  let missing = missing + 1
+end
+
+* sample the receivers late in each high phase: 1 (row A), then 0 (row B)
+let sample1 = fall1 - 0.75e-9
+let sample2 = edge2 + (fall1 - edge1) - 1.5e-9
+if time[last] lt sample2 + 0.5e-9
+  echo "Error: the run ends before the receivers are sampled in the read of row B"
+  let missing = missing + 1
+end
+
+* Mark the windows. The read of 1 is watched from the release, so the wake
+* itself counts, up to 2 ns after its falling edge. The run ends late in the
+* read of row B, which is watched from its edge.
+let wa = (time ge release) and (time le fall1 + 2e-9)
+let wr = (time ge edge1) and (time le fall1 + 2e-9)
+let wb = time ge edge2
+let ws = time ge 1e-9
 
 * Walk the 16 columns. Every waveform starts as a single 0, so one that was
 * not simulated keeps length 1 and is reported.
-let missing = op2.bad_trips
-let last = length(time) - 1
 let vfin = v(vdda)[last]
 let margin1 = 10
 let margin0 = 10
+let static0 = 10
 let flipped = 0
 let wrong = 0
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -68,69 +114,98 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let sfa = v(xa{$i}.s)
   let sfb = 0
   let sfb = v(xb{$i}.s)
-  let qq = 0
-  let qq = v(q$i)
-  if (length(sfa) lt 2) or (length(sfb) lt 2) or (length(qq) lt 2)
-    echo "Error: column $i has no waveform of S or of q$i"
+  let sfc = 0
+  let sfc = v(xc{$i}.s)
+  let qfc = 0
+  let qfc = v(xc{$i}.q)
+  if (length(sfa) lt 2) or (length(sfb) lt 2) or (length(sfc) lt 2) or (length(qfc) lt 2)
+    echo "Error: column $i has no waveform of S or of Q in row C"
     let missing = missing + 1
-  end
+  else
 
-  * measure the stored 1 of row A above its trip point
-  let sl = (op1.vha$i - op2.vla$i)/(op1.vdda_hi - op2.vdda_lo)
-  let d = sfa - (op1.vha$i + sl*(v(vdda) - op1.vdda_hi))
-  let m = vecmin(d*wa + 10*(1 - wa))
-  if m < margin1
-    let margin1 = m
-  end
+    * measure the stored 1 of row A above its trip point
+    let upper = v(vdda) ge dc1.vdda_mid
+    let slope_hi = (dc1.vha$i - dc1.vma$i)/(dc1.vdda_hi - dc1.vdda_mid)
+    let slope_lo = (dc1.vma$i - dc1.vla$i)/(dc1.vdda_mid - dc1.vdda_lo)
+    let trip = dc1.vma$i + (v(vdda) - dc1.vdda_mid)*(upper*slope_hi + (1 - upper)*slope_lo)
+    let margin1 = min(margin1, vecmin((sfa - trip)*wa + 10*(1 - wa)))
 
-  * measure the stored 0 of row B below its trip point
-  let sl = (op1.vhb$i - op2.vlb$i)/(op1.vdda_hi - op2.vdda_lo)
-  let d = (op1.vhb$i + sl*(v(vdda) - op1.vdda_hi)) - sfb
-  let m = vecmin(d*wb + 10*(1 - wb))
-  if m < margin0
-    let margin0 = m
-  end
+    * measure the stored 0 of row B below its trip point
+    let slope_hi = (dc1.vhb$i - dc1.vmb$i)/(dc1.vdda_hi - dc1.vdda_mid)
+    let slope_lo = (dc1.vmb$i - dc1.vlb$i)/(dc1.vdda_mid - dc1.vdda_lo)
+    let trip = dc1.vmb$i + (v(vdda) - dc1.vdda_mid)*(upper*slope_hi + (1 - upper)*slope_lo)
+    let margin0 = min(margin0, vecmin((trip - sfb)*wb + 10*(1 - wb)))
 
-  * check the receiver output
-  if vecmax(qq*wq0) > vsup/2
-    let wrong = wrong + 1
-  end
-  if vecmin(qq*wq1 + 10*(1 - wq1)) < vsup/2
-    let wrong = wrong + 1
-  end
+    * measure the stored 0 of row C, S and Q, against RBL at VDD
+    let margin0 = min(margin0, vecmin((dc1.vmc$i - sfc)*ws + 10*(1 - ws)))
+    let static0 = min(static0, vecmin((dc1.vmc$i - qfc)*ws + 10*(1 - ws)))
 
-  * count flips at the end of the run
-  if sfa[last] < vfin/2
-    let flipped = flipped + 1
-  end
-  if sfb[last] > vfin/2
-    let flipped = flipped + 1
+    * count flips at the end of the run
+    if sfa[last] < vfin/2
+      let flipped = flipped + 1
+    end
+    if sfb[last] > vfin/2
+      let flipped = flipped + 1
+    end
+    if sfc[last] > half
+      let flipped = flipped + 1
+    end
   end
 end
 
-* take the rule cells from 2 ns on, once they stand still
-let ws = time ge 2e-9
-let static1 = 0
-let static1 = v(xs1.q)
-let static0 = 0
-let static0 = v(xs0.q)
-if (length(static1) lt 2) or (length(static0) lt 2)
-  echo "Error: the rule cells have no waveform of Q"
+* check the two full receivers
+foreach i 0 15
+  let qq = 0
+  let qq = v(q$i)
+  if length(qq) lt 2
+    echo "Error: receiver output q$i has no waveform"
+    let missing = missing + 1
+  else
+    let level1 = -1
+    let level0 = -1
+    meas tran level1 find v(q$i) at=$&sample1
+    meas tran level0 find v(q$i) at=$&sample2
+    if (level1 lt 0) or (level0 lt 0)
+      echo "Error: receiver output q$i could not be sampled"
+      let missing = missing + 1
+    end
+    if level1 lt half
+      let wrong = wrong + 1
+    end
+    if level0 gt half
+      let wrong = wrong + 1
+    end
+  end
+end
+
+* take the rule cell for a stored 1
+let sfs = 0
+let sfs = v(xs1.s)
+let qfs = 0
+let qfs = v(xs1.q)
+if (length(sfs) lt 2) or (length(qfs) lt 2)
+  echo "Error: rule cell XS1 has no waveform of S or Q"
   let missing = missing + 1
+else
+  if sfs[last] < half
+    let flipped = flipped + 1
+  end
 end
 
 * set the figures
 if missing eq 0
   let flips = flipped
   let read_errors = wrong
-  let static1_mv = 1000*vecmin((static1 - op1.vms1)*ws + 10*(1 - ws))
-  let static0_mv = 1000*vecmin((op1.vms0 - static0)*ws + 10*(1 - ws))
   let margin1_mv = 1000*margin1
   let margin0_mv = 1000*margin0
-  let margin_mv = margin1_mv
-  if margin0_mv < margin1_mv
-    let margin_mv = margin0_mv
-  end
-  let droop_mv = 1000*vecmax((v(vdd) - v(vdda))*wa)
+  let margin_mv = min(margin1_mv, margin0_mv)
+  let static1_mv = 1000*vecmin((qfs - dc1.vms1)*ws + 10*(1 - ws))
+  let static0_mv = 1000*static0
+  let droop_mv = 1000*vecmax((v(vdd) - v(vdda))*wr)
+  let lead_ns = 1e9*(edge1 - release)
+  meas tran rail_at_read find v(vdda) at=$&edge1
+  let vdda_read_mv = 1000*rail_at_read
+  print flips margin_mv margin1_mv margin0_mv droop_mv read_errors static1_mv static0_mv lead_ns vdda_read_mv
+else
+  echo "Error: the disturb figures are not set, $&missing inputs are missing"
 end
-print flips margin_mv margin1_mv margin0_mv droop_mv read_errors static1_mv static0_mv
