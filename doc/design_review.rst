@@ -27,7 +27,9 @@ Findings of the plan review
        point with RBL at the opposite rail. Inverter-2 PMOS about 4.5 times
        the read NMOS, read gate at minimum width.
      - disturb bench, row read_disturb (40 samples, 5 corners). Closed: no
-       flip, S at least 283 mV from its trip point.
+       flip, S at least 262.6 mV from its trip point in the first read of 1
+       after a wake, and 217.9 mV in the rule cell that reads 0 onto RBL at
+       VDD.
    * - 2
      - CLKD delayed both edges, so the data latches stayed open after the
        rising edge and took the next word from a flip-flop launched on the
@@ -53,14 +55,16 @@ Findings of the plan review
      - Active switch of about 0.5 kOhm and about 3.5 pF of MOS decoupling on
        VDDA, for at most 0.1 V of droop.
      - disturb bench (a whole row through the switch), access bench.
-       Closed: VDDA droop 46.7 mV worst.
+       Closed: VDDA droop 46.7 mV worst in the landed run. The disturb bench
+       now reads 0xFFFF while VDDA is still rising from VRET, so its droop
+       figure (up to 459 mV below VDD) includes the recovery.
    * - 5
      - The 34-cycle whole-macro pattern takes 35 to 140 minutes a corner.
      - serious
      - Pattern cut to 8 cycles. Access, wake and power run on the
        critical-path netlist. Every bench is timed at tt.
-     - bench timing table of the README. Closed: CI took 42 minutes on
-       8 cores.
+     - bench timing table of the README. Closed: CI took 27 minutes 51 s on
+       8 cores (see 15 and 20 for the CPU budget).
    * - 6
      - The planted fault "one finger in the read wordline driver" moves no
        figure past its limit.
@@ -73,22 +77,25 @@ Findings of the plan review
      - serious
      - The retention bench prints VDDA's drop below VRET, held by the
        project row retention_rail (at most 20 mV at every corner).
-     - retention bench, row retention_rail (1.46 mV worst). The planted
-       fault is open.
+     - retention bench, row retention_rail at every corner. The planted
+       fault retention_phase (the retention gate takes the sleep complement)
+       is caught by the one-corner project row retention_rail_tt (655 mV
+       drop at tt in a run on a patched copy).
    * - 8
      - Retention current at ff, 85 C reaches 370 to 390 nA once held
        bitlines and the wide inverter-2 PMOS are counted.
      - major
      - The bench presets all ones and all zeros and reports the worse. Every
        n-well is on VDD and leaking devices keep minimum length.
-     - retention bench at ff. Closed: 326.9 nA, 348.1 nA at VDD 1.08 V.
+     - retention bench at ff. Closed: 281.3 nA, and 302.5 nA at VDD 1.08 V,
+       on the extracted array.
    * - 9
      - SLEEP falling late in the low phase pushes the first read a period
        later, to 31.5 ns.
      - major
      - The latched release starts a low phase, VDDA settles within 5 ns and
        the first read is at the next rising edge.
-     - wake bench at the worst legal phase. Closed: 2.29 ns worst.
+     - wake bench at the worst legal phase. Closed: 2.28 ns worst.
    * - 10
      - A 180 mV nominal hold margin leaves about 90 mV for the worst of 40
        samples.
@@ -174,7 +181,7 @@ scratch decks built from the landed blocks.
        stages so that the hold turns on after the far read wordline has
        closed.
      - idle bench, project row idle_receiver (at most 0.1 uA a column, every
-       corner).
+       corner). Closed: 0.0122 uA worst (ff), RBL 0.05 mV.
    * - 13
      - The first read after a wake reaches the array with VDDA still near
        VRET, and no mismatch sample of the disturb row sees it.
@@ -182,7 +189,8 @@ scratch decks built from the landed blocks.
      - The disturb bench reads 0xFFFF as the first read after a release at
        the 0.5 ns SLEEP lead, with VDDA rising from VRET through the macro's
        own switch.
-     - disturb bench, row read_disturb (40 samples, 5 corners).
+     - disturb bench, row read_disturb (40 samples, 5 corners). Closed: no
+       flip, S at least 262.6 mV from its trip point in that read.
    * - 14
      - Retention current without mismatch was 326.9 nA, and five mismatch
        samples drew up to 395.7 nA against 400 nA.
@@ -190,21 +198,24 @@ scratch decks built from the landed blocks.
      - The write and read NMOS of the cell are 0.2 um wide, where SG13G2's
        narrow-width effect gives the least leakage (see Design failures).
      - retention bench, project row retention_current_mismatch (ff, 5
-       samples).
+       samples). Closed: 329.2 nA in the worst sample, on the extracted
+       array.
    * - 15
      - CI took 42 minutes and 323 CPU-minutes before the layout was added.
      - major
      - Lighter disturb netlist, retention on the array with the switch and
        the line holds, access on two reads with preset data, KLU and trimmed
        transients in the long benches, and faults aimed at one-corner rows.
-     - bench table of the README, .ci/run time.
+     - bench table of the README, .ci/run time. Open: .ci/run took
+       27 minutes 51 s, but the main batch adds up to about 196 CPU-minutes
+       against the 150 set aside for it.
    * - 16
      - A must-fail case of the measurement tests passed on any error line.
      - minor
      - Each must-fail case names the figures that must be absent, and
        tests/measures.sh fails the case if any of them is printed. This
        found three measurements that printed figures from partial inputs.
-     - tests/measures.sh.
+     - tests/measures.sh. Closed: 72 cases pass.
 
 Review of the plan for the drawn array
 --------------------------------------
@@ -228,7 +239,7 @@ Review of the plan for the drawn array
        two reads. The whole-macro top level lost the estimated wire loads,
        and the critical-path netlist keeps them.
      - access bench, row read_access at 5 corners and both temperatures on
-       the extracted array.
+       the extracted array. Closed: 2.45 ns worst (ss, -20 C).
    * - 18
      - Hierarchical .ic and probe names built at run time do not reach the
        extracted array, and the retention runs would fail.
@@ -246,14 +257,15 @@ Review of the plan for the drawn array
        counts as missing and takes the whole window as its delay, and a bit
        that settles after CLK falls counts as late.
      - access measurement cases access_late_bit (10.3 ns) and
-       access_bit_never_rises.
+       access_bit_never_rises. Closed for the measurement. The planted
+       output-latch fault comes with the model.
    * - 20
      - With the layout, the model and the controller, the main batch would
        reach about 199 CPU-minutes, past 30 minutes on 8 cores.
      - serious
      - As for 15. Each circuit fault aims at a one-corner project row
        (retention_rail_tt for the retention-phase fault).
-     - bench table of the README, .ci/run time.
+     - bench table of the README, .ci/run time. Open, as for 15.
    * - 21
      - A keeper on RBL would return the previous word for a read that selects
        no row, so March C- would miss a dead row.

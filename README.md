@@ -29,33 +29,71 @@ latched SLEEP ──► power switch: VDD or VRET ──► VDDA (array rail)   
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and
-no layout, in the sign-off run (`signoff run signoff/havloop.toml`, called by
-`.ci/run`) of commit 32de301 on a clean clone. No figure comes from an
-extracted layout or from the model yet. Where a row holds over mismatch, the
-worst of 40 fixed-seed samples is given.
+The figures below come from the sign-off run (`signoff run` on
+`signoff/havloop.toml` and `signoff/array.toml`, called by `.ci/run`) of
+commit 3c361e9 on a clean clone with nothing beside it. The access and
+retention benches and the whole-macro pattern simulate the drawn array as
+extracted by Magic (capacitance only). The other benches simulate the
+schematic: the write, hold, disturb and idle benches hold a few cells, and the
+wake and power benches keep the critical-path netlist with its estimated wire
+loads. No figure comes from the model yet. Where a row holds over mismatch,
+the worst of its fixed-seed samples is given.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Read access, CLK to Q (critical-path netlist) | at most 5 ns | 1.55 ns | ss, -20 C | met on the schematic; the extracted column is open |
-| Write, WWL rise to S and Q settled | at most 3 ns | 0.268 ns | ss, sample 28 | met |
-| Hold noise margin at 0.75 V | at least 90 mV | 253.5 mV | fs, sample 19 | met |
-| Cells flipped by a read of the opposite value | 0 | 0 (S stayed 283 mV or more from its trip point) | every corner, every sample | met |
-| Wake-up, release to the first correct read | at most 30 ns | 2.29 ns | ss, -20 C | met |
-| Retention current, ff, 85 C, 0.75 V | at most 400 nA | 326.9 nA | ff, all ones stored | met |
-| Supply power, tt, 50 MHz (critical-path netlist) | at most 200 uW | 41.9 uW | tt | met |
-| Bits read wrong, whole macro, tt | 0 | 0 | tt | met |
-| Bits read wrong, whole macro, every corner | 0 | 0 | tt, ss, ff, sf, fs | met |
-| Flips on a 0.6 V retention rail (stretch) | 0 | 0 | every corner | met, gates nothing |
-| VDDA below VRET in sleep (project row) | at most 20 mV | 1.46 mV | ff | met |
-| Only the addressed row's wordlines active (project row) | 0 | 0 | every corner | met |
-| Retention current at VDD 1.08 V (project row) | at most 400 nA | 348.1 nA | ff, 85 C | met |
-| Hold noise margin at VDD 1.32 V (project row) | at least 90 mV | 241.2 mV | fs, sample 19 | met |
-| Model against the extracted transistors | at most 15 % | not built | | open |
-| March C- bench, reset test, route and slacks | as locked | not built | | open |
+| Row | Limit | Worst figure | Where | From | Status |
+|---|---|---|---|---|---|
+| Read access, CLK to Q | at most 5 ns | 2.45 ns | ss, -20 C | extracted array | met |
+| Write, WWL rise to S and Q settled | at most 3 ns | 0.278 ns | ss, sample 13 of 40 | schematic | met |
+| Hold noise margin at 0.75 V | at least 90 mV | 253.5 mV | fs, sample 19 of 40 | schematic | met |
+| Cells flipped by a read of the opposite value | 0 | 0 (S stayed 262.6 mV from its trip point in the first read of 1 after a wake, and 217.9 mV in the read of 0 onto a high RBL) | every corner, 40 samples | schematic | met |
+| Wake-up, release to the first correct read | at most 30 ns | 2.28 ns | ss, -20 C | schematic, critical path | met |
+| Retention current, ff, 85 C, 0.75 V | at most 400 nA | 281.3 nA | ff, all ones stored | extracted array | met |
+| Supply power, tt, 50 MHz | at most 200 uW | 42.9 uW | tt | schematic, critical path | met |
+| Bits read wrong, whole macro, tt | 0 | 0 | tt | extracted array in the whole macro | met |
+| Bits read wrong, whole macro, every corner | 0 | 0 | tt, ss, ff, sf, fs | extracted array in the whole macro | met |
+| Flips on a 0.6 V retention rail (stretch) | 0 | 0 | every corner | extracted array | met, gates nothing |
+| VDDA below VRET in sleep (project row) | at most 20 mV | 1.25 mV | ff | extracted array | met |
+| VDDA below VRET in sleep, tt (project row, target of a planted fault) | at most 20 mV | 0.039 mV | tt | extracted array | met |
+| Only the addressed row's wordlines active (project row) | 0 | 0 | every corner | schematic, cells as loads | met |
+| Retention current at VDD 1.08 V (project row) | at most 400 nA | 302.5 nA | ff, 85 C | extracted array | met |
+| Retention current over mismatch (project row) | at most 400 nA | 329.2 nA | ff, sample 3 of 5 | extracted array | met |
+| Hold noise margin at VDD 1.32 V (project row) | at least 90 mV | 241.2 mV | fs, sample 19 of 40 | schematic | met |
+| Receiver current of an unread column, awake (project row) | at most 0.1 uA | 0.0122 uA (RBL at 0.05 mV) | ff | schematic | met |
+| Model against the extracted transistors | at most 15 % | not built | | | open |
+| March C- bench, reset test, route and slacks | as locked | not built | | | open |
 
-The run ended in SIGNOFF OPEN: every row that fails is listed in
+The array's own configuration (`signoff/array.toml`) ended in
+SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and the far
+cell's read onto its bitline (row array_read, at most 2 ns) at
+0.677 ns worst (ss, extracted). The planted layout fault, a tie-column loop
+that stops one step short, failed DRC (LU.b) as it must, and the planted
+retention-phase fault, which leaves VDDA floating in sleep, failed the row
+retention_rail_tt.
+
+The macro run ended in SIGNOFF OPEN: every row that failed is listed in
 `signoff/pending`, so the macro is not signed off.
+
+## Layout
+
+The array is drawn by `layout/array.tcl`, a Magic script that places the
+kit's own device generators (`make layout` writes `build/layout/array.gds`).
+Each cell is 3.5 by 6.215 um, and the array of 16 by 16 cells with its three
+substrate-tie columns is 62.0 by 99.44 um. Odd rows are mirrored, so each
+pair of rows shares its VSS and VDDA rails and one n-well band, and the two
+inverters of a cell are drawn alike. Wordlines run on Metal2 along the rows,
+and WBL, RBL and the storage nodes on Metal3 along the columns. Tie columns at
+both edges and in the middle carry the substrate and n-well ties and the
+supply straps.
+
+![The drawn array](doc/array.png)
+
+`layout/margins.py` measures two of the kit's rules on the GDS
+(`make margins`, in the same run):
+
+| Figure | Limit | Value | Margin |
+|---|---|---|---|
+| Farthest N+ point outside a well from a substrate tie (LU.b) | 20 um | 14.47 um | 5.53 um |
+| Space beside a Metal1 line wider than 0.3 um | 0.22 um | no such line | none |
+| Space beside a Metal2 line wider than 0.39 um | 0.24 um | no such line | none |
 
 ## Ports
 
@@ -81,6 +119,10 @@ the same rising edge.
 |---|---|---|
 | SLEEP falling before the rising edge of the first access | at least 0.5 ns | the first read was correct down to 0.03 ns at ss (-20 C) and 0.07 ns at fs (85 C), and at 0.4 ns at tt, in a search on the critical-path schematic outside CI |
 | SLEEP rising after the falling edge of the last access | from 0.1 ns | the word written in that cycle is kept (wake bench) |
+
+Between reads every RBL is held low, from the close of one wordline window to
+the next rising edge, so an unread column draws no crowbar current in its
+receiver and a read that selects no row returns 0.
 
 A read can never start before the power switch releases, because the read
 enable needs the latched SLEEP low. The first read after a wake is the read
@@ -108,45 +150,61 @@ corner:
 
 `make test` runs CI's check without installing anything.
 `make bench BENCH=access CORNER=ss` runs one bench at one corner, and
-`make netlists` types out the array, the critical-path array, the wire loads
-and the top levels again from `circuits/generate.py`.
+`make netlists` types out the array, the critical-path array, the wire loads,
+the top levels and the benches' preset and probe files again from
+`circuits/generate.py`. `make layout` draws the array, `make layout-plots`
+draws its pictures, `make margins` measures the layout margins and
+`make crossings` runs the crossings of `doc/crossings.md`, which CI does not
+run. Magic, netgen and KLayout with its Python module must be installed.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| circuits/ | One block a file, hand-written SPICE subcircuits. `array.sp`, `array_path.sp`, `wires.sp` and `havloop.sp` are generated by `circuits/generate.py`. |
-| benches/ | ngspice decks, one for each bench. The measurements that they share with their tests are in `benches/measure/`. |
-| signoff/ | The sign-off configuration, the locked limits it includes and the list of open items. |
-| tests/ | Tests of the benches' measurements on synthetic cases (`tests/cases/`), and the sign-off script. |
-| doc/ | The design review table and the notes on design failures. |
+| circuits/ | One block a file, hand-written SPICE subcircuits. `array.sp`, `array_path.sp`, `wires.sp` and `havloop.sp` (the periphery, the whole macro and the critical path) are generated by `circuits/generate.py`. |
+| layout/ | The Magic script of the drawn array, the picture script and the layout-margin measurement. |
+| benches/ | ngspice decks, one for each bench. The measurements that they share with their tests are in `benches/measure/`, and the typed-out presets and probes of the array in `benches/include/` (generated). |
+| signoff/ | The sign-off configurations of the macro and of the drawn array, the locked limits, the list of open items, and the crossings script with its configuration. |
+| tests/ | Tests of the benches' measurements and of the layout margins on synthetic cases (`tests/cases/`), the planted faults (`tests/faults/`), and the sign-off script. |
+| doc/ | The design review table, the notes on design failures, the crossings and the pictures of the layout. |
 
 ## Benches
 
 Each bench is an ngspice deck under `benches/`. The critical-path netlist
 keeps rows 0 and 15 and column 15 as cells and the other cells as estimated
-loads. CPU times are per run, at tt, from the sign-off run above, where eight
-runs shared eight cores. The whole `.ci/run` took 42 minutes (2,520 s), of
-which the sign-off took 2,507 s and about 323 CPU-minutes.
+loads. CPU times come from the sign-off run above, in which up to eight runs
+shared eight cores. The whole `.ci/run` took 27 minutes 51 s (1,671 s) and
+196 CPU-minutes of user and system time. The sign-off of the macro took
+1,598 s of it and the array's own sign-off 44 s.
 
 | Bench | Circuit | Runs in CI | CPU a run at tt | CPU in CI |
 |---|---|---|---|---|
-| pattern | whole macro, 8 cycles, rows 0, 5, 10 and 15 | 5 | 611 s | 50 min |
-| decode | address path, every address written and read, cells as loads | 5 | 266 s | 20 min |
-| access | critical-path netlist, reads of 0 and 1 after the opposite value | 10 | 100 s | 17 min |
-| write | one column with its drivers | 200 | 4 s | 15 min |
-| hold | one cell on VRET, butterfly at DC | 240 | 1 s | 4 min |
-| disturb | two rows through the power switch, with receivers | 200 | 43 s | 151 min |
-| wake | critical-path netlist, sleep race, sleep, release 0.5 ns before the read | 10 | 207 s | 34 min |
-| retention | whole macro preset by .ic, all ones then all zeros | 11 | 148 s | 28 min |
-| power | critical-path netlist, 8 cycles alternating write and read | 1 | 289 s | 5 min |
+| pattern | whole macro with the extracted array, 8 cycles, rows 0, 5, 10 and 15 | 5 | 441 s | 36.2 min |
+| access | extracted array at the top level beside the periphery, data and Q preset, two reads | 10 | 203 s | 32.4 min |
+| disturb | two rows and the rule cells through the macro's switch, first read after a release, two full receivers | 200 | 16.6 s | 48.2 min |
+| retention | extracted array, power switch and the line holds, all ones then all zeros | 16 | 93 s | 21.8 min |
+| wake | critical-path netlist, sleep race, sleep, release 0.5 ns before the read | 10 | 113 s | 18.4 min |
+| decode | address path, every address written and read, cells as loads | 5 | 185 s | 15.4 min |
+| write | one column with its drivers | 200 | 5.3 s | 14.6 min |
+| hold | one cell on VRET, butterfly at DC | 240 | 0.8 s | 4.4 min |
+| power | critical-path netlist, 8 cycles alternating write and read | 1 | 195 s | 3.2 min |
+| idle | four columns with their receivers, unread for 1 ms | 5 | 12.7 s | 1.1 min |
+| retention, planted fault | retention bench on a patched copy, tt only | 1 | 85 s | 1.4 min |
+| array_read | far cell of the extracted array onto its bitline | 3 | 20 s | 1.0 min |
 
-No bench needs more than the default 30 minutes. `tests/measures.sh` feeds
-every bench's measurement with synthetic waveforms of known answer (58 cases,
-all passing in that run).
+The runs of the macro's main batch add up to about 196 CPU-minutes, over
+the 150 CPU-minutes that the plan sets aside for them so that the model and
+the controller still fit. Each CPU time is the time from a run's deck to its
+log, with one ngspice thread a run. No bench needs more than the
+default 30 minutes. `tests/measures.sh` feeds every bench's measurement with
+synthetic waveforms of known answer (72 cases, all passing in that run), and
+`tests/margins.sh` feeds the layout-margin measurement with drawn cases
+(22 cases, all passing).
 
 ## Open items
 
 Everything that is not met or not built yet is listed in `signoff/pending`,
 which CI prints. The timed SystemVerilog model, the March C- self-test
-controller, the drawn array and the datasheet are not built yet.
+controller with its flow, their two planted faults and the datasheet are not
+built yet. The main batch of CI is over its CPU budget, as the bench table
+shows.

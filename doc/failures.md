@@ -104,3 +104,38 @@ printed an error and then a figure built from the waveforms that were there,
 so a run with a missing output could still be judged on a partial count. The
 three measurements now check every waveform first and print no figure when
 one is missing.
+
+## RBL hold turned on under an open read wordline (access bench, ff and ss)
+
+The first RBL hold took CLKDB as it was. CLKDB rises after the replica of
+the write wordline path has fallen, but the read wordline has one stage more
+(the read enable), so the hold turned on 80 to 180 ps before RWL had fallen
+to 10 % (ff at 85 C, ss at -20 C) and fought the last cell still driving its
+bitline. Two slow stages in the replica now delay only the fall of CLKR, so
+CLKDB rises after the far read wordline has closed. The data latches open
+correspondingly later, well inside the low phase.
+
+## Disturb runs spent their time in operating points (disturb bench)
+
+The lighter disturb bench first spent about 24 s of each run in source
+stepping, because the cross-coupled gates of the power switch had no start
+state, and its three trip-point operating points each needed gmin stepping.
+The bench now starts its operating point asleep with the clock low by
+`.nodeset`, and finds the trip points in one sweep of the retention rail
+that starts each point from the last.
+
+## Access runs spent half their time in the operating point (access bench)
+
+With the array at the deck's top level and 800 nodes preset by `.ic`, the
+operating point of the access bench falls back to gmin stepping, which took
+about half of each 3-minute run. Setting start states for the power switch
+and the control by `.nodeset` saved only 5 %, so it was not kept. The first
+of three reads, which only set Q to 0, was replaced by an `.ic` on the
+output latches, and KLU cut each iteration by about a third.
+
+## Disturb run ended before its last receiver sample (disturb bench, ss and fs)
+
+In the shortened disturb run, the slower clock buffer at ss and fs moved the
+second read edge so far that the run ended before the receivers of row B
+were sampled. Row B's receivers are now sampled 8.5 ns after the edge, and a
+run that ends before that sample fails instead of reporting a figure.
