@@ -48,7 +48,9 @@ The critical-path netlist found no operating point at ss and -20 C. Gmin
 stepping, source stepping and the transient fallback all failed, with NaN on
 many nodes. The supplies now ramp from 0 V over 1 ns while the input
 flip-flops are held in reset until 2 ns, so the transient starts from a
-trivial operating point.
+trivial operating point. The access bench has since moved to DC supplies with
+the 1 TOhm shunt of the disturb bench and `.ic` presets on the array, and it
+converges at ss and -20 C.
 
 ## NMOS decoupling leaked from the retention rail (retention check, ff, 85 C)
 
@@ -74,15 +76,18 @@ same way at ss in every sample. The wake bench now ramps its supplies from
 0 V while its flip-flops are held in reset, as the access bench does, and
 writes both rows before it reads them instead of presetting them. The disturb
 bench keeps its DC trip-point runs and adds a 1 TOhm shunt from every node
-to ground, which lets gmin stepping converge and adds 1 pA a volt.
+to ground, which lets gmin stepping converge and adds 1 pA a volt. The wake
+bench has since returned to DC supplies with the same shunt, and presets
+rows 0 and 15 by `.ic` on S and SB, which converges at every corner and
+saves two cycles.
 
 ## Wake read could be timed against a stale Q (wake bench)
 
 The wake bench first read row 0 in whatever state power-up had left it, and
 timed the first rise of each Q after the wake edge. Where power-up left row 0
-at ones, Q was already high and no rise was found. The bench now writes
-0x0000 into row 0 and reads it before the sleep, so every Q is low when the
-wake read starts.
+at ones, Q was already high and no rise was found. The bench now reads
+row 0, preset to 0x0000, before the sleep, so every Q is low when the wake
+read starts.
 
 ## Retention current near its limit over mismatch (retention bench, ff, 85 C)
 
@@ -124,14 +129,16 @@ The bench now starts its operating point asleep with the clock low by
 `.nodeset`, and finds the trip points in one sweep of the retention rail
 that starts each point from the last.
 
-## Access runs spent half their time in the operating point (access bench)
+## Access runs took about 5 minutes (access bench)
 
-With the array at the deck's top level and 800 nodes preset by `.ic`, the
-operating point of the access bench falls back to gmin stepping, which took
-about half of each 3-minute run. Setting start states for the power switch
-and the control by `.nodeset` saved only 5 %, so it was not kept. The first
-of three reads, which only set Q to 0, was replaced by an `.ic` on the
-output latches, and KLU cut each iteration by about a third.
+With the array at the deck's top level and three reads, each access run took
+about 295 s at tt, and the row runs at 10 corners and temperatures. The first
+of the three reads only set Q to 0, so it was replaced by an `.ic` on the
+output latches, and KLU cut each iteration by about a third. A run now takes
+about 3 minutes, almost all of it in the transient. The operating point falls
+back to gmin stepping on a singular PSP noise node, but it takes only about
+7 s, and start states for the switch and the control by `.nodeset` saved
+about 5 %, so they were not kept.
 
 ## Disturb run ended before its last receiver sample (disturb bench, ss and fs)
 
