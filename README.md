@@ -175,7 +175,10 @@ keeps rows 0 and 15 and column 15 as cells and the other cells as estimated
 loads. CPU times come from the sign-off run above, in which up to eight runs
 shared eight cores. The whole `.ci/run` took 27 minutes 51 s (1,671 s) and
 196 CPU-minutes of user and system time. The sign-off of the macro took
-1,598 s of it and the array's own sign-off 44 s.
+1,598 s of it and the array's own sign-off 44 s. A second run on a clean clone
+of commit 41a025c, which changes only documents, gave the same figures in
+29 minutes 32 s and 211 CPU-minutes, so the 30-minute aim has little room
+left.
 
 | Bench | Circuit | Runs in CI | CPU a run at tt | CPU in CI |
 |---|---|---|---|---|
