@@ -4,7 +4,8 @@ PYTHON ?= python3
 CONFIG := signoff/havloop.toml
 CORNER ?= tt
 
-.PHONY: all netlists cases check-generated pattern bench test signoff crossings clean layout layout-plots margins margins-test
+.PHONY: all netlists cases check-generated pattern bench test signoff crossings clean layout layout-plots margins margins-test \
+	model-test bist bist-lint flow flow-test montecarlo
 
 all: netlists cases
 
@@ -17,6 +18,7 @@ cases:
 	$(PYTHON) tests/cases/make_cases.py
 	$(PYTHON) tests/cases/make_cell_cases.py
 	$(PYTHON) tests/cases/make_power_cases.py
+	$(PYTHON) tests/cases/make_model_cases.py
 
 # the committed netlists and cases must be what the generators write
 check-generated: netlists cases
@@ -36,6 +38,7 @@ signoff: check-generated layout
 
 test: check-generated layout
 	tests/measures.sh
+	$(MAKE) model-test flow-test
 	$(MAKE) margins-test margins
 	tests/signoff.sh
 
@@ -62,3 +65,31 @@ layout-plots: layout
 
 clean:
 	rm -rf build
+
+# self-test of the timed model and tests of the model bench's measurements
+model-test:
+	tests/model/run.sh
+	tests/model/access_tb_test.sh
+	$(PYTHON) tests/model/bench_test.py
+
+# March C- controller: testbench and reset test around the model, and lint
+bist:
+	benches/bist/run.sh
+
+bist-lint:
+	verilator --lint-only -Wall rtl/march_bist.sv
+	yosys -q -p "read_slang rtl/march_bist.sv; synth -top march_bist"
+
+# the controller through the stock OpenROAD flow, and tests of its figures
+flow:
+	flow/run.sh
+
+flow-test:
+	tests/flow_figures.sh
+
+# 1,000 fixed-seed samples of hold, write and disturb at their worst corners, outside CI
+JOBS ?= $(shell nproc)
+montecarlo:
+	signoff sim $(CONFIG) hold --corner fs --samples 1000 -j $(JOBS) --out build/sweeps/montecarlo-hold
+	signoff sim $(CONFIG) write --corner ss --samples 1000 -j $(JOBS) --out build/sweeps/montecarlo-write
+	signoff sim $(CONFIG) disturb --corner fs --samples 1000 -j $(JOBS) --out build/sweeps/montecarlo-disturb

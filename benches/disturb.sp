@@ -2,9 +2,8 @@ havloop read disturb: the first read after a wake
 * The read of 1 into a low RBL is the hardest read of the cell, and the first
 * read after a wake is its worst case: sleep holds every RBL low, and VDDA is
 * still near VRET when the read wordline opens. Row A (0xFFFF) takes that read
-* through the macro's own SLEEP latch, control and power switch. Row B
-* (0x0000) is read on the next edge, onto RBLs that the hold has taken low
-* again, and the run ends late in that read.
+* through the macro's own SLEEP latch, control and power switch, and the run
+* ends 2 ns after its wordline closes.
 *
 * A read of 0 never meets a high RBL in the macro, because RBL is held low
 * outside a read. That case is kept as the sizing rule itself: row C stores 0
@@ -21,10 +20,10 @@ VRET vret 0 {vret}
 XLO lo vdd 0 sg13g2_tielo
 XSW sleepl vdd vret vdda 0 power_switch
 
-* the other 224 cells of the array on VDDA, 0.5 fF each as in the critical-path netlist
-XCVDDA vdda 0 cparasitic c=112f
+* the other 240 cells of the array on VDDA, 0.5 fF each as in the critical-path netlist
+XCVDDA vdda 0 cparasitic c=120f
 
-* clock, 50 MHz, held low in sleep, rising edges at 3 and 23 ns
+* clock, 50 MHz, held low in sleep, first rising edge at 3 ns
 VCLK clk_src 0 PULSE(0 {vdd} 3n 50p 50p 9.95n 20n)
 XBCLK clk clk_src vdd 0 sg13g2_buf_8
 
@@ -32,11 +31,8 @@ XBCLK clk clk_src vdd 0 sg13g2_buf_8
 VSLP sleep_src 0 PWL(0 {vdd} 2.51n {vdd} 2.56n 0)
 XBSLP sleep sleep_src vdd 0 sg13g2_buf_8
 
-* row selects, A until 2 ns after its read closes, then B
-VRA rowa_src 0 PWL(0 {vdd} 15n {vdd} 15.1n 0)
-VRB rowb_src 0 PWL(0 0 15n 0 15.1n {vdd})
-XBRA rowa rowa_src vdd 0 sg13g2_buf_2
-XBRB rowb rowb_src vdd 0 sg13g2_buf_2
+* row A selected throughout
+XBRA rowa vdd vdd 0 sg13g2_buf_2
 
 * control and the SLEEP latch of the macro, reads only
 XCTRL clk lo sleepl clki clkb clkd clkdb ren wen vdd 0 control
@@ -53,19 +49,14 @@ XLSLP sleep sleepl clkd clkdb vdd 0 input_latch
 .nodeset v(xctrl.clkr)=0 v(clkdb)={vdd} v(clkd)=0
 .nodeset v(xctrl.renn)={vdd} v(ren)=0 v(xctrl.wenn)={vdd} v(wen)=0
 
-* wordline drivers of the two rows, 12 fF of wire on each wordline
+* wordline driver of row A, 12 fF of wire on each wordline
 XWA rowa ren wen sleepl rwla rwlba wwla wwlba vdd 0 wordline_driver
-XWB rowb ren wen sleepl rwlb rwlbb wwlb wwlbb vdd 0 wordline_driver
 XCRWLA rwla 0 cparasitic c=12f
 XCRWLBA rwlba 0 cparasitic c=12f
 XCWWLA wwla 0 cparasitic c=12f
 XCWWLBA wwlba 0 cparasitic c=12f
-XCRWLB rwlb 0 cparasitic c=12f
-XCRWLBB rwlbb 0 cparasitic c=12f
-XCWWLB wwlb 0 cparasitic c=12f
-XCWWLBB wwlbb 0 cparasitic c=12f
 
-* row A, 0xFFFF, and row B, 0x0000; every n-well on VDD
+* row A, 0xFFFF; every n-well on VDD
 XA0 lo rbl0 wwla wwlba rwla rwlba vdda vdd 0 cell
 XA1 lo rbl1 wwla wwlba rwla rwlba vdda vdd 0 cell
 XA2 lo rbl2 wwla wwlba rwla rwlba vdda vdd 0 cell
@@ -82,40 +73,24 @@ XA12 lo rbl12 wwla wwlba rwla rwlba vdda vdd 0 cell
 XA13 lo rbl13 wwla wwlba rwla rwlba vdda vdd 0 cell
 XA14 lo rbl14 wwla wwlba rwla rwlba vdda vdd 0 cell
 XA15 lo rbl15 wwla wwlba rwla rwlba vdda vdd 0 cell
-XB0 lo rbl0 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB1 lo rbl1 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB2 lo rbl2 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB3 lo rbl3 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB4 lo rbl4 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB5 lo rbl5 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB6 lo rbl6 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB7 lo rbl7 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB8 lo rbl8 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB9 lo rbl9 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB10 lo rbl10 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB11 lo rbl11 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB12 lo rbl12 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB13 lo rbl13 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB14 lo rbl14 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
-XB15 lo rbl15 wwlb wwlbb rwlb rwlbb vdda vdd 0 cell
 
-* each RBL carries the column's other 14 cells (0.3 fF each) and 10 fF of wire
-XCR0 rbl0 0 cparasitic c=14.2f
-XCR1 rbl1 0 cparasitic c=14.2f
-XCR2 rbl2 0 cparasitic c=14.2f
-XCR3 rbl3 0 cparasitic c=14.2f
-XCR4 rbl4 0 cparasitic c=14.2f
-XCR5 rbl5 0 cparasitic c=14.2f
-XCR6 rbl6 0 cparasitic c=14.2f
-XCR7 rbl7 0 cparasitic c=14.2f
-XCR8 rbl8 0 cparasitic c=14.2f
-XCR9 rbl9 0 cparasitic c=14.2f
-XCR10 rbl10 0 cparasitic c=14.2f
-XCR11 rbl11 0 cparasitic c=14.2f
-XCR12 rbl12 0 cparasitic c=14.2f
-XCR13 rbl13 0 cparasitic c=14.2f
-XCR14 rbl14 0 cparasitic c=14.2f
-XCR15 rbl15 0 cparasitic c=14.2f
+* each RBL carries the column's other 15 cells (0.3 fF each) and 10 fF of wire
+XCR0 rbl0 0 cparasitic c=14.5f
+XCR1 rbl1 0 cparasitic c=14.5f
+XCR2 rbl2 0 cparasitic c=14.5f
+XCR3 rbl3 0 cparasitic c=14.5f
+XCR4 rbl4 0 cparasitic c=14.5f
+XCR5 rbl5 0 cparasitic c=14.5f
+XCR6 rbl6 0 cparasitic c=14.5f
+XCR7 rbl7 0 cparasitic c=14.5f
+XCR8 rbl8 0 cparasitic c=14.5f
+XCR9 rbl9 0 cparasitic c=14.5f
+XCR10 rbl10 0 cparasitic c=14.5f
+XCR11 rbl11 0 cparasitic c=14.5f
+XCR12 rbl12 0 cparasitic c=14.5f
+XCR13 rbl13 0 cparasitic c=14.5f
+XCR14 rbl14 0 cparasitic c=14.5f
+XCR15 rbl15 0 cparasitic c=14.5f
 
 * The receivers of columns 0 and 15 are simulated in full, and Q carries the
 * input of an sg13g2_buf_1 as its Liberty pin capacitance. The others keep
@@ -166,24 +141,24 @@ XC14 lo vdd 0 vdd vdd 0 vdd vdd 0 cell
 XC15 lo vdd 0 vdd vdd 0 vdd vdd 0 cell
 XS1 lo 0 0 vdd vdd 0 vdd vdd 0 cell
 
-* stored values, on the retention rail in rows A and B; the rule cells set
+* stored values, on the retention rail in row A; the rule cells set
 * their own Q against the held RBL
-.ic v(xa0.s)={vret} v(xa0.sb)=0 v(xa0.q)={vret} v(xb0.s)=0 v(xb0.sb)={vret} v(xb0.q)=0
-.ic v(xa1.s)={vret} v(xa1.sb)=0 v(xa1.q)={vret} v(xb1.s)=0 v(xb1.sb)={vret} v(xb1.q)=0
-.ic v(xa2.s)={vret} v(xa2.sb)=0 v(xa2.q)={vret} v(xb2.s)=0 v(xb2.sb)={vret} v(xb2.q)=0
-.ic v(xa3.s)={vret} v(xa3.sb)=0 v(xa3.q)={vret} v(xb3.s)=0 v(xb3.sb)={vret} v(xb3.q)=0
-.ic v(xa4.s)={vret} v(xa4.sb)=0 v(xa4.q)={vret} v(xb4.s)=0 v(xb4.sb)={vret} v(xb4.q)=0
-.ic v(xa5.s)={vret} v(xa5.sb)=0 v(xa5.q)={vret} v(xb5.s)=0 v(xb5.sb)={vret} v(xb5.q)=0
-.ic v(xa6.s)={vret} v(xa6.sb)=0 v(xa6.q)={vret} v(xb6.s)=0 v(xb6.sb)={vret} v(xb6.q)=0
-.ic v(xa7.s)={vret} v(xa7.sb)=0 v(xa7.q)={vret} v(xb7.s)=0 v(xb7.sb)={vret} v(xb7.q)=0
-.ic v(xa8.s)={vret} v(xa8.sb)=0 v(xa8.q)={vret} v(xb8.s)=0 v(xb8.sb)={vret} v(xb8.q)=0
-.ic v(xa9.s)={vret} v(xa9.sb)=0 v(xa9.q)={vret} v(xb9.s)=0 v(xb9.sb)={vret} v(xb9.q)=0
-.ic v(xa10.s)={vret} v(xa10.sb)=0 v(xa10.q)={vret} v(xb10.s)=0 v(xb10.sb)={vret} v(xb10.q)=0
-.ic v(xa11.s)={vret} v(xa11.sb)=0 v(xa11.q)={vret} v(xb11.s)=0 v(xb11.sb)={vret} v(xb11.q)=0
-.ic v(xa12.s)={vret} v(xa12.sb)=0 v(xa12.q)={vret} v(xb12.s)=0 v(xb12.sb)={vret} v(xb12.q)=0
-.ic v(xa13.s)={vret} v(xa13.sb)=0 v(xa13.q)={vret} v(xb13.s)=0 v(xb13.sb)={vret} v(xb13.q)=0
-.ic v(xa14.s)={vret} v(xa14.sb)=0 v(xa14.q)={vret} v(xb14.s)=0 v(xb14.sb)={vret} v(xb14.q)=0
-.ic v(xa15.s)={vret} v(xa15.sb)=0 v(xa15.q)={vret} v(xb15.s)=0 v(xb15.sb)={vret} v(xb15.q)=0
+.ic v(xa0.s)={vret} v(xa0.sb)=0 v(xa0.q)={vret}
+.ic v(xa1.s)={vret} v(xa1.sb)=0 v(xa1.q)={vret}
+.ic v(xa2.s)={vret} v(xa2.sb)=0 v(xa2.q)={vret}
+.ic v(xa3.s)={vret} v(xa3.sb)=0 v(xa3.q)={vret}
+.ic v(xa4.s)={vret} v(xa4.sb)=0 v(xa4.q)={vret}
+.ic v(xa5.s)={vret} v(xa5.sb)=0 v(xa5.q)={vret}
+.ic v(xa6.s)={vret} v(xa6.sb)=0 v(xa6.q)={vret}
+.ic v(xa7.s)={vret} v(xa7.sb)=0 v(xa7.q)={vret}
+.ic v(xa8.s)={vret} v(xa8.sb)=0 v(xa8.q)={vret}
+.ic v(xa9.s)={vret} v(xa9.sb)=0 v(xa9.q)={vret}
+.ic v(xa10.s)={vret} v(xa10.sb)=0 v(xa10.q)={vret}
+.ic v(xa11.s)={vret} v(xa11.sb)=0 v(xa11.q)={vret}
+.ic v(xa12.s)={vret} v(xa12.sb)=0 v(xa12.q)={vret}
+.ic v(xa13.s)={vret} v(xa13.sb)=0 v(xa13.q)={vret}
+.ic v(xa14.s)={vret} v(xa14.sb)=0 v(xa14.q)={vret}
+.ic v(xa15.s)={vret} v(xa15.sb)=0 v(xa15.q)={vret}
 .ic v(xc0.s)=0 v(xc0.sb)={vdd} v(xc1.s)=0 v(xc1.sb)={vdd} v(xc2.s)=0 v(xc2.sb)={vdd} v(xc3.s)=0 v(xc3.sb)={vdd}
 .ic v(xc4.s)=0 v(xc4.sb)={vdd} v(xc5.s)=0 v(xc5.sb)={vdd} v(xc6.s)=0 v(xc6.sb)={vdd} v(xc7.s)=0 v(xc7.sb)={vdd}
 .ic v(xc8.s)=0 v(xc8.sb)={vdd} v(xc9.s)=0 v(xc9.sb)={vdd} v(xc10.s)=0 v(xc10.sb)={vdd} v(xc11.s)=0 v(xc11.sb)={vdd}

@@ -161,9 +161,9 @@ def main():
         "array.sp": array(False),
         "array_path.sp": array(True),
         "wires.sp": wires(),
+        "havloop_periphery.sp": HEADER.format(title="havloop periphery, every block outside the array") + "\n" + periphery(),
         "havloop.sp": HEADER.format(title="havloop top levels, whole macro and critical path")
-        + "\n.include array.sp\n.include array_path.sp\n.include wires.sp\n\n"
-        + periphery() + "\n"
+        + "\n.include havloop_periphery.sp\n.include array.sp\n.include array_path.sp\n.include wires.sp\n\n"
         # the drawn array carries its own wiring, the critical path keeps the estimate
         + top("havloop", "array", False) + "\n" + top("havloop_path", "array_path", True),
     }

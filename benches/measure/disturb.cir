@@ -39,38 +39,6 @@ ETA14 eta14 0 xa14.sb 0 1
 RTA14 eta14 xa14.s 1m
 ETA15 eta15 0 xa15.sb 0 1
 RTA15 eta15 xa15.s 1m
-ETB0 etb0 0 xb0.sb 0 1
-RTB0 etb0 xb0.s 1m
-ETB1 etb1 0 xb1.sb 0 1
-RTB1 etb1 xb1.s 1m
-ETB2 etb2 0 xb2.sb 0 1
-RTB2 etb2 xb2.s 1m
-ETB3 etb3 0 xb3.sb 0 1
-RTB3 etb3 xb3.s 1m
-ETB4 etb4 0 xb4.sb 0 1
-RTB4 etb4 xb4.s 1m
-ETB5 etb5 0 xb5.sb 0 1
-RTB5 etb5 xb5.s 1m
-ETB6 etb6 0 xb6.sb 0 1
-RTB6 etb6 xb6.s 1m
-ETB7 etb7 0 xb7.sb 0 1
-RTB7 etb7 xb7.s 1m
-ETB8 etb8 0 xb8.sb 0 1
-RTB8 etb8 xb8.s 1m
-ETB9 etb9 0 xb9.sb 0 1
-RTB9 etb9 xb9.s 1m
-ETB10 etb10 0 xb10.sb 0 1
-RTB10 etb10 xb10.s 1m
-ETB11 etb11 0 xb11.sb 0 1
-RTB11 etb11 xb11.s 1m
-ETB12 etb12 0 xb12.sb 0 1
-RTB12 etb12 xb12.s 1m
-ETB13 etb13 0 xb13.sb 0 1
-RTB13 etb13 xb13.s 1m
-ETB14 etb14 0 xb14.sb 0 1
-RTB14 etb14 xb14.s 1m
-ETB15 etb15 0 xb15.sb 0 1
-RTB15 etb15 xb15.s 1m
 ETC0 etc0 0 xc0.sb 0 1
 RTC0 etc0 xc0.s 1m
 ETC1 etc1 0 xc1.sb 0 1

@@ -67,13 +67,12 @@ def hold_case(name, title, first, second, expects=None, complement="sb", instanc
     write(name, lines)
 
 
-# disturb: rows A (stored 1) and B (stored 0) on VDDA, row C (stored 0) and XS1
-# (stored 1) on VDD, S drawn by sources, trip point 0.4 rail + 50 mV. SLEEP
-# falls at 2.5 ns and VDDA ramps from VRET to VDD over 2 ns; reads at 3 ns
-# (row A) and 23 ns (row B), each with a high phase of 10 ns. The measurement
-# runs to 32.6 ns, late in the read of row B.
+# disturb: row A (stored 1) on VDDA, row C (stored 0) and XS1 (stored 1) on
+# VDD, S drawn by sources, trip point 0.4 rail + 50 mV. SLEEP falls at 2.5 ns
+# and VDDA ramps from VRET to VDD over 2 ns. Row A is read at 3 ns with a high
+# phase of 10 ns, and the measurement runs to 15.5 ns.
 RELEASE, RAMP = 2.5, 2.0
-EDGES, FALLS = (3.0, 23.0), (13.0, 33.0)
+EDGES, FALLS = (3.0,), (13.0,)
 FIGURES = "flips margin_mv margin1_mv margin0_mv droop_mv read_errors static1_mv static0_mv lead_ns vdda_read_mv"
 
 
@@ -108,7 +107,7 @@ def disturb_case(name, title, expects, moves=None, droop=(), outputs=None, drop=
               f"BINV sb 0 V = 2*(0.4*v(supply) + 0.05 + {bowed}) - v(s)", "EQ q 0 drive 0 1", ".ends", ""]
     # place a stuck variant with inverter 1 tied to 0 V
     lines += [".subckt stuck drive supply", "RS drive s 1k", "VINV sb 0 0", "EQ q 0 drive 0 1", ".ends", ""]
-    cells = [(f"xa{bit}", None, "vdda") for bit in range(16)] + [(f"xb{bit}", 0.0, "vdda") for bit in range(16)]
+    cells = [(f"xa{bit}", None, "vdda") for bit in range(16)]
     cells += [(f"xc{bit}", 0.0, "vdd") for bit in range(16)] + [("xs1", SUPPLY, "vdd")]
     for cell, start, supply in cells:
         if cell in drop:
@@ -120,14 +119,14 @@ def disturb_case(name, title, expects, moves=None, droop=(), outputs=None, drop=
             lines.append(f"V{cell.upper()} d{cell} 0 {pwl(moves.get(cell, []), start)}")
         lines.append(f"{cell.upper()} d{cell} {supply} {'stuck' if cell in stuck else 'cell'}")
 
-    # draw the pins and the receiver outputs, high from the read of row A to that of row B
+    # draw the pins and the receiver outputs, high from the read of row A on
     lines.append("")
     clock = [(time, level) for edge, fall in zip(EDGES, FALLS) for time, level in ((edge, SUPPLY), (fall, 0.0))]
     for node, steps, start in (("clk", clock, 0.0), ("sleep", [(RELEASE, 0.0)], SUPPLY)):
         if node not in drop:
             lines.append(f"V{node.upper()} {node} 0 {pwl(steps, start)}")
     for bit in range(16):
-        steps = (outputs or {}).get(bit, [(4.5, SUPPLY), (24.5, 0.0)])
+        steps = (outputs or {}).get(bit, [(4.5, SUPPLY)])
         if f"q{bit}" not in drop:
             lines.append(f"VQ{bit} q{bit} 0 {pwl(steps)}")
     lines += [".end", ""]
@@ -175,18 +174,18 @@ def main():
                   f"margin0_mv {1000 * trip(SUPPLY):.1f} 1", f"static0_mv {1000 * trip(SUPPLY):.1f} 1",
                   f"static1_mv {top:.1f} 1", f"vdda_read_mv {1000 * rail_at(EDGES[0]):.1f} 0.5", "lead_ns 0.5 0.005"])
 
-    # Cell 15 of row A dips 0.5 V below VDDA and cell 0 of row B rises to
-    # 0.35 V, each in its read, and row C is no closer. VDDA sags 350 mV in
-    # the read of 1, more than the 337.5 mV still missing at its edge, and
-    # less than the 450 mV missing at the release, which must not count.
-    disturb_case("disturb_read1_worse", "Disturb check, read of 1 closer, worst cells last in row A and first in row B",
+    # Cell 15 of row A dips 0.5 V below VDDA in its read, and cell 0 of row C
+    # rises to 0.35 V. VDDA sags 350 mV in the read of 1, more than the
+    # 337.5 mV still missing at its edge, and less than the 450 mV missing at
+    # the release, which must not count.
+    disturb_case("disturb_read1_worse", "Disturb check, read of 1 closer, worst cells last in row A and first in row C",
                  ["flips 0 0.1", "read_errors 0 0.1", "droop_mv 350 0.5",
                   f"margin1_mv {1000 * (SUPPLY - 0.5 - trip(SUPPLY)):.1f} 1",
                   f"margin0_mv {1000 * (trip(SUPPLY) - 0.35):.1f} 1", f"margin_mv {1000 * (SUPPLY - 0.5 - trip(SUPPLY)):.1f} 1",
-                  f"static0_mv {1000 * (trip(SUPPLY) - 0.25):.1f} 1", f"static1_mv {1000 * (0.9 - trip(SUPPLY)):.1f} 1"],
+                  f"static0_mv {1000 * (trip(SUPPLY) - 0.35):.1f} 1", f"static1_mv {1000 * (0.9 - trip(SUPPLY)):.1f} 1"],
                  moves={"xa15": [(8, 0.5), (10, 0.0)], "xa6": [(8.5, 0.45), (10, 0.0)],
-                        "xb0": [(26, 0.35), (28, 0.0)], "xb10": [(27, 0.30), (29, 0.0)],
-                        "xc3": [(10, 0.25), (12, 0.0)], "xs1": [(30, 0.9), (31, SUPPLY)]},
+                        "xc0": [(6, 0.35), (7, 0.0)], "xc10": [(7.5, 0.30), (8.5, 0.0)],
+                        "xs1": [(12, 0.9), (12.8, SUPPLY)]},
                  droop=[(11, 0.35), (12, 0.0)])
 
     # VDDA rests halfway for 3 ns, where a trip point bowed by 0.4 V/V2 lies
@@ -201,34 +200,33 @@ def main():
                  wake=[(RELEASE, 0.0), (3.0, middle - RETENTION), (6.0, middle - RETENTION), (6.5, SUPPLY - RETENTION)])
 
     # Cell 0 of row A dips 0.42 V and cell 15 of row C rises to 0.40 V. Cell 4
-    # of row A dips at 16 ns, cell 4 of row B rises at 18 ns and VDDA sags
-    # 500 mV at 19 ns, all outside the reads, so none of them must count.
+    # of row A dips 0.9 V at 1.5 ns, before the release, and VDDA sags 500 mV
+    # at 1.5 ns, before the read edge, so neither must count.
     disturb_case("disturb_read0_worse", "Disturb check, read of 0 closer, worst cells first in row A and last in row C",
                  ["flips 0 0.1", "read_errors 0 0.1", "droop_mv 360 0.5",
                   f"margin1_mv {1000 * (SUPPLY - 0.42 - trip(SUPPLY)):.1f} 1",
                   f"margin0_mv {1000 * (trip(SUPPLY) - 0.40):.1f} 1", f"margin_mv {1000 * (trip(SUPPLY) - 0.40):.1f} 1",
                   f"static0_mv {1000 * (trip(SUPPLY) - 0.40):.1f} 1", f"static1_mv {1000 * (0.75 - trip(SUPPLY)):.1f} 1"],
-                 moves={"xa0": [(8, 0.42), (10, 0.0)], "xa9": [(9, 0.40), (10, 0.0)], "xa4": [(16, 0.9), (17, 0.0)],
+                 moves={"xa0": [(8, 0.42), (10, 0.0)], "xa9": [(9, 0.40), (10, 0.0)], "xa4": [(1.5, 0.9), (2.0, 0.0)],
                         "xc15": [(10, 0.40), (12, 0.0)], "xc2": [(11, 0.30), (12, 0.0)],
-                        "xb15": [(27, 0.30), (29, 0.0)], "xb4": [(18, 0.5), (19, 0.0)],
-                        "xs1": [(30, 0.75), (31, SUPPLY)]},
-                 droop=[(11, 0.36), (12, 0.0), (19, 0.5), (20, 0.0)])
+                        "xs1": [(12, 0.75), (12.8, SUPPLY)]},
+                 droop=[(1.5, 0.5), (2.0, 0.0), (11, 0.36), (12, 0.0)])
 
-    # Cell 3 of row A falls at the end of its read, cell 7 of row B rises in
-    # its read, cell 12 of row C rises, and XS1 falls.
-    disturb_case("disturb_flips", "Disturb check, four cells flipped",
-                 ["flips 4 0.1", "read_errors 0 0.1", f"margin1_mv {-1000 * trip(SUPPLY):.1f} 1",
+    # Cell 3 of row A falls at the end of its read, cell 12 of row C rises,
+    # and XS1 falls.
+    disturb_case("disturb_flips", "Disturb check, three cells flipped",
+                 ["flips 3 0.1", "read_errors 0 0.1", f"margin1_mv {-1000 * trip(SUPPLY):.1f} 1",
                   f"margin0_mv {1000 * (trip(SUPPLY) - SUPPLY):.1f} 1", f"margin_mv {1000 * (trip(SUPPLY) - SUPPLY):.1f} 1",
                   f"static1_mv {-1000 * trip(SUPPLY):.1f} 1"],
-                 moves={"xa3": [(14, SUPPLY)], "xb7": [(26, SUPPLY)], "xc12": [(20, SUPPLY)], "xs1": [(30, 0.0)]})
+                 moves={"xa3": [(14, SUPPLY)], "xc12": [(10, SUPPLY)], "xs1": [(12, 0.0)]})
 
-    # Bit 0 misses the read of 1 and bit 15 holds a 1 into the read of 0; the
-    # bench simulates only these two receivers in full.
-    disturb_case("disturb_read_errors", "Disturb check, bit 0 stays low and bit 15 rises again",
-                 ["flips 0 0.1", "read_errors 2 0.1"], outputs={0: [], 15: [(4.5, SUPPLY), (24.5, 0.0), (31.0, SUPPLY)]})
+    # Bit 0 misses the read of 1 and bit 15 falls back before the sample, at
+    # 12.25 ns; the bench simulates only these two receivers in full.
+    disturb_case("disturb_read_errors", "Disturb check, bit 0 stays low and bit 15 falls back",
+                 ["flips 0 0.1", "read_errors 2 0.1"], outputs={0: [], 15: [(4.5, SUPPLY), (11.5, 0.0)]})
 
     failed = "fail " + FIGURES
-    disturb_case("disturb_missing_cell", "Disturb check, cell 15 of row B missing", [failed], drop=["xb15"])
+    disturb_case("disturb_missing_cell", "Disturb check, cell 12 of row A missing", [failed], drop=["xa12"])
     disturb_case("disturb_missing_rule_cell", "Disturb check, cell 7 of row C missing", [failed], drop=["xc7"])
     disturb_case("disturb_stuck_inverter", "Disturb check, inverter 1 of cell 15 in row A stuck low", [failed],
                  stuck=["xa15"])
