@@ -90,8 +90,8 @@ module access_tb;
     end
   endtask
 
-  task automatic check_delay(input string name, input real value);
-    if (value > 0.0) return;
+  task automatic check_delay(input string name, input real value, input bit zero_allowed = 1'b0);
+    if (value > 0.0 || (zero_allowed && value == 0.0)) return;
     $display("Error: %s is %.4f ns, it must be set to a positive delay", name, value);
     errors = errors + 1;
   endtask
@@ -115,7 +115,8 @@ module access_tb;
     check_delay("T_WL_RBL", T_WL_RBL);
     check_delay("T_RBL_Q", T_RBL_Q);
     check_delay("T_CLK_REN", T_CLK_REN);
-    check_delay("T_REN_Q", T_REN_Q);
+    // A Q that already sits low when the read enable rises has no delay of its own.
+    check_delay("T_REN_Q", T_REN_Q, 1'b1);
     check_delay("T_WRITE", T_WRITE);
     if (errors != 0) $finish;
 

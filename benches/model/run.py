@@ -67,8 +67,9 @@ def block_delays(frontend, column, write, half):
     }
     delays["T_RBL_Q"] = max(need(column, f"qr{bit}") - need(column, f"rb{bit}") for bit in BITS)
     delays["T_WRITE"] = delays["T_CLK_WL"] + latest(write, "ws", need(write, "wordline"))
+    # T_REN_Q is 0 when every Q already sat low as the read enable rose
     for name, value in delays.items():
-        if value <= 0:
+        if value < 0 or (value == 0 and name != "T_REN_Q"):
             raise BenchError(f"{name} is not positive")
     return {name: value * 1e9 for name, value in delays.items()}
 

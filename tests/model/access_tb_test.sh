@@ -31,6 +31,8 @@ hold_violated   | havloop | -                       | $typical T_HOLD=16 | fail
 delay_unset     | havloop | -                       | T_CLK_WL=0.35 T_WL_RBL=0.30 T_RBL_Q=0.30 T_CLK_REN=0.25 | fail
 delay_garbled   | havloop | -                       | T_CLK_WL=0.35 T_WL_RBL=0.30 T_RBL_Q=0.30 T_CLK_REN=0.25 T_REN_Q=abc | fail
 delay_negative  | havloop | -                       | T_CLK_WL=0.35 T_WL_RBL=-0.3 T_RBL_Q=0.30 T_CLK_REN=0.25 T_REN_Q=0.25 | fail
+enable_to_q_0   | havloop | -                       | T_CLK_WL=0.35 T_WL_RBL=0.30 T_RBL_Q=0.30 T_CLK_REN=0.25 T_REN_Q=0 | 0.95 0.25 0.95
+enable_negative | havloop | -                       | T_CLK_WL=0.35 T_WL_RBL=0.30 T_RBL_Q=0.30 T_CLK_REN=0.25 T_REN_Q=-0.1 | fail
 model_missing   | missing | -                       | $typical | fail
 TABLE
 )
