@@ -5,7 +5,7 @@ CONFIG := signoff/havloop.toml
 CORNER ?= tt
 
 .PHONY: all netlists cases check-generated pattern bench test signoff crossings clean layout layout-plots margins margins-test \
-	model-test bist bist-lint flow flow-test montecarlo
+	model-test bist bist-lint flow flow-test montecarlo fullpattern
 
 all: netlists cases
 
@@ -19,10 +19,11 @@ cases:
 	$(PYTHON) tests/cases/make_cell_cases.py
 	$(PYTHON) tests/cases/make_power_cases.py
 	$(PYTHON) tests/cases/make_model_cases.py
+	$(PYTHON) benches/make_fullpattern.py
 
 # the committed netlists and cases must be what the generators write
 check-generated: netlists cases
-	@changed=$$(git status --porcelain -- circuits/ benches/include/ tests/cases/); \
+	@changed=$$(git status --porcelain -- circuits/ benches/include/ benches/fullpattern.sp benches/measure/fullpattern.ctl tests/cases/); \
 	if [ -n "$$changed" ]; then echo "generated files differ from the committed ones:"; echo "$$changed"; exit 1; fi
 
 # one bench at one corner, for example: make bench BENCH=access CORNER=ss
@@ -93,3 +94,7 @@ montecarlo:
 	signoff sim $(CONFIG) hold --corner fs --samples 1000 -j $(JOBS) --out build/sweeps/montecarlo-hold
 	signoff sim $(CONFIG) write --corner ss --samples 1000 -j $(JOBS) --out build/sweeps/montecarlo-write
 	signoff sim $(CONFIG) disturb --corner fs --samples 1000 -j $(JOBS) --out build/sweeps/montecarlo-disturb
+
+# every word written and read back on the whole macro at every corner, outside CI
+fullpattern:
+	signoff sim benches/sweeps.toml fullpattern -j $(JOBS) --out build/sweeps/fullpattern
