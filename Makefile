@@ -5,7 +5,7 @@ CONFIG := signoff/havloop.toml
 CORNER ?= tt
 
 .PHONY: all netlists cases check-generated pattern bench test signoff crossings clean layout layout-plots margins margins-test \
-	model-test bist bist-lint flow flow-test montecarlo fullpattern
+	model-test bist bist-lint flow flow-test montecarlo fullpattern plots
 
 all: netlists cases
 
@@ -98,3 +98,8 @@ montecarlo:
 # every word written and read back on the whole macro at every corner, outside CI
 fullpattern:
 	signoff sim benches/sweeps.toml fullpattern -j $(JOBS) --out build/sweeps/fullpattern
+
+# datasheet plots from simulation runs, outside CI
+VALUES ?= build/signoff/havloop/spec/values.csv
+plots:
+	$(PYTHON) doc/plots/make_plots.py $(VALUES)
