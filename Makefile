@@ -72,6 +72,7 @@ model-test:
 	tests/model/run.sh
 	tests/model/access_tb_test.sh
 	$(PYTHON) tests/model/bench_test.py
+	$(PYTHON) doc/plots/make_plots.py --test
 
 # March C- controller: testbench and reset test around the model, and lint
 bist:

@@ -146,3 +146,40 @@ In the shortened disturb run, the slower clock buffer at ss and fs moved the
 second read edge so far that the run ended before the receivers of row B
 were sampled. Row B's receivers are now sampled 8.5 ns after the edge, and a
 run that ends before that sample fails instead of reporting a figure.
+
+## Disturb runs spent most of their time on a read that stresses no cell (disturb bench)
+
+Row B was read as 0x0000 at the second edge, onto bitlines that the hold had
+already taken low, and the run went on to 32.6 ns for it. That read took
+about 60 % of each run but moved no storage node toward its trip point,
+because a read of 0 never meets a high RBL in the macro. The read of 0 onto a
+high RBL is held by row C, whose read gates stay on against RBL at VDD for the
+whole run. Row B is gone, and the run ends 2 ns after row A's wordline
+closes, at 15.5 ns, which cut a run from about 15 s to about 6 s at tt.
+
+## Pattern runs were held to 0.1 ns steps (pattern bench)
+
+The pattern bench printed every 0.1 ns, which also capped ngspice's step, so
+1,820 of its 3,241 time points at tt were forced. With 0.5 ns the run took
+332 s against 454 s at tt, and the errors and the slowest settling
+(1.2867 against 1.285 ns) were unchanged. The wake bench took the same step
+(2.2646 against 2.28 ns at ss, -20 C).
+
+## A shorter sleep in the wake bench read an unsettled rail (wake bench)
+
+Cutting the sleep from three cycles to one put the release 30 ns after the
+sleep entry, when VDDA had not yet fallen to VRET at ss. The wake read then
+started from a higher rail and came out faster (2.14 against 2.28 ns at ss,
+-20 C), which is optimistic, so the bench keeps its three cycles asleep.
+
+## The output-latch fault voided its runs instead of failing them (access bench, model bench)
+
+With the output latch enabled on the low phase, Q follows RBL as soon as
+CLK falls and returns to 0 once the hold pulls RBL low, so a read of 0 finds
+Q already low and no crossing to time. In the access bench the measure that
+found no crossing made sign-off void the run, which counts as a crash and
+not as a caught fault; the bench now lists that measure in may_fail, and the
+measurement counts the bit as missing with the whole window as its delay
+(20 ns). In the model bench the read enable to Q delay came out as 0, which
+the model's access bench refused. A delay of 0 is now allowed for that path
+only, and the model's access rose to 10.46 ns at tt with the fault.
