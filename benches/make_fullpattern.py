@@ -67,7 +67,7 @@ def bench():
               "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vret 0 havloop", "", "* output loads"]
     lines += [f"XL{bit} l{bit} q{bit} vdd 0 sg13g2_buf_1" for bit in range(16)]
     lines += ["", ".save v(clk) v(vdd) " + " ".join(f"v(q{bit})" for bit in range(16)),
-              ".options klu", f".tran 0.5n {STOP}n", "", ".control", "run",
+              ".options klu", f".tran 100p {STOP}n", "", ".control", "run",
               ".include measure/fullpattern.ctl", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -257,8 +257,8 @@ Review of the plan for the drawn array
        counts as missing and takes the whole window as its delay, and a bit
        that settles after CLK falls counts as late.
      - access measurement cases access_late_bit (10.3 ns) and
-       access_bit_never_rises. Closed for the measurement. The planted
-       output-latch fault comes with the model.
+       access_bit_never_rises, and the planted output-latch fault, which the
+       row read_access_tt fails at 20 ns (every bit missing). Closed.
    * - 20
      - With the layout, the model and the controller, the main batch would
        reach about 199 CPU-minutes, past 30 minutes on 8 cores.
@@ -271,6 +271,66 @@ Review of the plan for the drawn array
        no row, so March C- would miss a dead row.
      - serious
      - RBL is held low outside a read, so such a read returns 0.
-     - idle and pattern benches. The model's answer and the self-test's
-       address-decoder cases are open until the model and the controller
-       are built.
+     - idle and pattern benches, the model's self-test (a read of an address
+       that selects no row returns 0), and the controller's testbench, whose
+       address-decoder cases (an address that reaches no word, two addresses
+       that reach one word) are caught. Closed.
+
+Review of the model, the controller and the flow
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A model with one access delay for every bit gets the read of 0
+       wrong: with RBL held low outside a read, a bit read as 0 passes as
+       soon as the output latch opens and does not wait for the wordline.
+     - major
+     - The model times a bit read as 1 through T_CLK_WL + T_WL_RBL + T_RBL_Q
+       and a bit read as 0 through T_CLK_REN + T_REN_Q, and the model bench
+       measures both paths on their own blocks.
+     - model bench, row model_agreement at every corner (worse of the reads
+       of 0 and 1).
+   * - 23
+     - With the output latch on the low phase, Q is already low when a read
+       of 0 starts, so the read-enable-to-Q delay has no crossing and the
+       model bench stops instead of showing the fault.
+     - major
+     - A bit that already sits at its value when the read enable rises has
+       a delay of 0, and only that path may be 0. A read whose transistor
+       delay is 0 is left out of the agreement, and one read must count.
+     - tests/model/bench_test.py (frontend_already_low,
+       frontend_missing_fall), model access bench case enable_to_q_0, and the
+       fault output_latch_phase_model (10.46 ns at tt).
+   * - 24
+     - Icarus reports a bad -P value and still builds with the default, so a
+       lost block delay would time the model's placeholder.
+     - major
+     - The model's access bench has no defaults for the path delays and
+       stops on a missing one, and the model bench fails on any error that
+       iverilog prints.
+     - tests/model/access_tb_test.sh (delay_unset, delay_garbled).
+   * - 25
+     - A descending March element stepped upwards still catches a coupling
+       fault on bits that the checkerboard background inverts, so a planted
+       direction fault could go unseen.
+     - minor
+     - The testbench holds coupling faults with aggressor and victim on odd
+       bits as well, where the checkerboard keeps the solid polarity.
+     - fault march_direction on row bist_bench (two coupling cases escape).
+   * - 26
+     - A synchronous reset leaves the controller's outputs unknown until the
+       first clock edge in reset, so the macro sees an unknown WE at its
+       first edge.
+     - minor
+     - Reset is held for several cycles, and every test writes the whole
+       array before it reads, so that first edge loses nothing that is
+       checked.
+     - reset test, row bist_reset (outputs counted after release).

@@ -157,13 +157,14 @@ high RBL is held by row C, whose read gates stay on against RBL at VDD for the
 whole run. Row B is gone, and the run ends 2 ns after row A's wordline
 closes, at 15.5 ns, which cut a run from about 15 s to about 6 s at tt.
 
-## Pattern runs were held to 0.1 ns steps (pattern bench)
+## A coarser print step stopped the pattern at ss (pattern bench)
 
-The pattern bench printed every 0.1 ns, which also capped ngspice's step, so
-1,820 of its 3,241 time points at tt were forced. With 0.5 ns the run took
-332 s against 454 s at tt, and the errors and the slowest settling
-(1.2867 against 1.285 ns) were unchanged. The wake bench took the same step
-(2.2646 against 2.28 ns at ss, -20 C).
+The pattern bench prints every 0.1 ns, which also caps ngspice's step, so
+1,820 of its 3,241 time points at tt are forced. With 0.5 ns the run took
+332 s against 454 s at tt with the same figures, but at ss it stopped at
+4.35 ns with "timestep too small" on the clock buffer, and the full-pattern
+sweep stopped the same way. Both keep 0.1 ns. The wake bench took 0.5 ns and
+ran at ss at both temperatures (2.2646 against 2.28 ns at -20 C).
 
 ## A shorter sleep in the wake bench read an unsettled rail (wake bench)
 
