@@ -5,7 +5,7 @@ CONFIG := signoff/havloop.toml
 CORNER ?= tt
 
 .PHONY: all netlists cases check-generated pattern bench test signoff crossings clean layout layout-plots margins margins-test \
-	model-test bist bist-lint flow flow-test montecarlo fullpattern plots
+	model-test bist bist-lint flow flow-test montecarlo fullpattern plots retention-floor input-timing sweep-test
 
 all: netlists cases
 
@@ -20,6 +20,7 @@ cases:
 	$(PYTHON) tests/cases/make_power_cases.py
 	$(PYTHON) tests/cases/make_model_cases.py
 	$(PYTHON) benches/make_fullpattern.py
+	$(PYTHON) tests/cases/sweep_make_cases.py
 
 # the committed netlists and cases must be what the generators write
 check-generated: netlists cases
@@ -39,7 +40,7 @@ signoff: check-generated layout
 
 test: check-generated layout
 	tests/measures.sh
-	$(MAKE) model-test flow-test
+	$(MAKE) model-test flow-test sweep-test
 	$(MAKE) margins-test margins
 	tests/signoff.sh
 
@@ -104,3 +105,15 @@ fullpattern:
 VALUES ?= build/signoff/havloop/spec/values.csv
 plots:
 	$(PYTHON) doc/plots/make_plots.py $(VALUES)
+
+# lowest retention rail at which every cell keeps its data, outside CI
+retention-floor:
+	sweeps/retention_floor.sh
+
+# setup and hold of the inputs, outside CI
+input-timing:
+	sweeps/input_timing.sh
+
+# tests of the sweeps' measurements
+sweep-test:
+	$(PYTHON) sweeps/test_sweeps.py

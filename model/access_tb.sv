@@ -12,11 +12,11 @@ module access_tb;
   parameter real T_REN_Q      = -1.0;
   parameter real T_WRITE      = 0.6;
   parameter real T_WAKE       = 1.5;
-  parameter real T_SETUP      = 0.25;
-  parameter real T_HOLD       = 0.15;
+  parameter real T_SETUP      = 0.10;
+  parameter real T_HOLD       = 0.10;
   parameter real T_SLEEP_LEAD = 0.5;
   parameter real V_DD_MIN     = 1.08;
-  parameter real V_RET_MIN    = 0.30;
+  parameter real V_RET_MIN    = 0.31;
 
   localparam realtime PERIOD = 20.0;
 

@@ -10,19 +10,20 @@
 // Every delay is a difference of times computed from the parameters and may be zero.
 /* verilator lint_off ZERODLY */
 
+// Defaults are the typical corner's delays in ns from the model bench.
 module havloop #(
-  parameter real T_CLK_WL     = 0.35,
-  parameter real T_WL_RBL     = 0.30,
-  parameter real T_RBL_Q      = 0.30,
-  parameter real T_CLK_REN    = 0.25,
-  parameter real T_REN_Q      = 0.25,
-  parameter real T_WRITE      = 0.6,
-  parameter real T_WAKE       = 1.5,
-  parameter real T_SETUP      = 0.25,
-  parameter real T_HOLD       = 0.15,
+  parameter real T_CLK_WL     = 0.423,
+  parameter real T_WL_RBL     = 0.530,
+  parameter real T_RBL_Q      = 0.314,
+  parameter real T_CLK_REN    = 0.224,
+  parameter real T_REN_Q      = 0.162,
+  parameter real T_WRITE      = 0.504,
+  parameter real T_WAKE       = 2.241,
+  parameter real T_SETUP      = 0.10,
+  parameter real T_HOLD       = 0.10,
   parameter real T_SLEEP_LEAD = 0.5,
   parameter real V_DD_MIN     = 1.08,
-  parameter real V_RET_MIN    = 0.30
+  parameter real V_RET_MIN    = 0.31
 ) (
   input  logic        CLK,
   input  logic [3:0]  A,

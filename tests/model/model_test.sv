@@ -36,7 +36,7 @@ module model_test;
 
   // A second copy holds its inputs longer than its access takes, to show that a hold
   // violation still spoils data that has already arrived.
-  localparam real LONG_HOLD = 1.5;
+  localparam real LONG_HOLD = 2.0;
   logic [15:0] late_q;
 
   havloop #(.T_HOLD(LONG_HOLD)) long_hold (
