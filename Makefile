@@ -12,6 +12,7 @@ all: netlists cases
 # type out the regular netlists
 netlists:
 	$(PYTHON) circuits/generate.py
+	$(PYTHON) benches/model/make_decks.py
 
 # type out the synthetic cases of the measurement tests
 cases:
@@ -24,7 +25,7 @@ cases:
 
 # the committed netlists and cases must be what the generators write
 check-generated: netlists cases
-	@changed=$$(git status --porcelain -- circuits/ benches/include/ benches/fullpattern.sp benches/measure/fullpattern.ctl tests/cases/); \
+	@changed=$$(git status --porcelain -- circuits/ benches/include/ benches/fullpattern.sp benches/measure/fullpattern.ctl benches/model/column.sp benches/model/write.sp tests/cases/); \
 	if [ -n "$$changed" ]; then echo "generated files differ from the committed ones:"; echo "$$changed"; exit 1; fi
 
 # one bench at one corner, for example: make bench BENCH=access CORNER=ss

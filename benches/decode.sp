@@ -170,7 +170,7 @@ RRBL15 rbl15 0 1meg
 + v(wwlb14) v(wwlb15)
 * KLU and a 0.5 ns print step cut the run by a third, and glitches still set the time step
 .options klu
-.tran 0.5n 657n
+.tran 1n 657n
 
 .control
 run

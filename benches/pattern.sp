@@ -80,7 +80,7 @@ XL15 l15 q15 vdd 0 sg13g2_buf_1
 + v(q12) v(q13) v(q14) v(q15)
 * KLU cuts the time of each iteration on this netlist by a third
 .options klu
-.tran 100p 182n
+.tran 0.2n 182n
 
 .control
 run

@@ -125,17 +125,29 @@ def assemble(name, work, netlist, header):
     return deck
 
 
-def simulate(deck):
+def start(deck):
+    """Start ngspice on a deck, one thread, and return the process with its log."""
     print(f"model: ngspice {deck.name}", flush=True)
     log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
+    out = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
+    return process, out, log
+
+
+def finish(running):
+    process, out, log = running
+    code = process.wait()
+    out.close()
     text = log.read_text()
     # A measure that finds no crossing is reported by name and judged by the caller.
     errors = [line for line in text.splitlines() if re.match(r"\s*Error", line, re.IGNORECASE) and "measure" not in line]
     if code != 0 or errors:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {code}), see {log}")
+        raise BenchError(f"ngspice failed on {log.with_suffix('.sp').name} (exit {code}), see {log}")
     return read_measures(text)
+
+
+def simulate(deck):
+    return finish(start(deck))
 
 
 def run_model(delays, work):
@@ -158,12 +170,17 @@ def run_model(delays, work):
 
 
 def main():
+    access_run = None
     try:
         work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model"))
         work.mkdir(parents=True, exist_ok=True)
         netlist = os.environ["SIGNOFF_NETLIST"]
         header = os.environ["SIGNOFF_HEADER"]
         half = float(os.environ["SIGNOFF_VDD"]) / 2
+
+        # The extracted array on transistors runs beside the block decks, because it takes
+        # as long as all of them together.
+        access_run = start(assemble("access", work, netlist, header))
 
         # block decks, then the model with their delays
         frontend, column, write = (simulate(assemble(name, work, netlist, header))
@@ -174,11 +191,16 @@ def main():
         model_rise, model_fall, model_access = run_model(delays, work)
 
         # the extracted array on transistors, from the same netlists
-        transistors = transistor_access(simulate(assemble("access", work, netlist, header)), half)
+        transistors = transistor_access(finish(access_run), half)
         error = agreement((model_rise, model_fall), transistors)
     except (BenchError, KeyError, OSError, ValueError) as problem:
         print(f"Error: {problem}")
         return 1
+    finally:
+        # stop the array's run if a block deck failed first
+        if access_run and access_run[0].poll() is None:
+            access_run[0].kill()
+            access_run[0].wait()
 
     print(f"transistor_rise_ns = {transistors[0]:.5g}")
     print(f"transistor_fall_ns = {transistors[1]:.5g}")

@@ -163,8 +163,15 @@ The pattern bench prints every 0.1 ns, which also caps ngspice's step, so
 1,820 of its 3,241 time points at tt are forced. With 0.5 ns the run took
 332 s against 454 s at tt with the same figures, but at ss it stopped at
 4.35 ns with "timestep too small" on the clock buffer, and the full-pattern
-sweep stopped the same way. Both keep 0.1 ns. The wake bench took 0.5 ns and
-ran at ss at both temperatures (2.2646 against 2.28 ns at -20 C).
+sweep stopped the same way. The pattern bench now prints every 0.2 ns, with
+which ss ran (0 errors, 421 s against 468 s), and the full-pattern sweep
+keeps 0.1 ns. The decode bench went from 0.5 to 1 ns (0 errors at ss and tt),
+and the wake bench took 0.5 ns and ran at every corner at both temperatures
+(2.2646 against 2.28 ns at ss, -20 C).
+
+An `uic` start of the access bench, which would skip its operating point,
+left the decoupling of VDDA to charge from 0 V and moved access at ss by
+1.3 %, so it was not kept.
 
 ## A shorter sleep in the wake bench read an unsettled rail (wake bench)
 
