@@ -206,9 +206,10 @@ scratch decks built from the landed blocks.
      - Lighter disturb netlist, retention on the array with the switch and
        the line holds, access on two reads with preset data, KLU and trimmed
        transients in the long benches, and faults aimed at one-corner rows.
-     - bench table of the README, .ci/run time. Open: .ci/run took
-       27 minutes 51 s, but the main batch adds up to about 196 CPU-minutes
-       against the 150 set aside for it.
+     - bench table of the README, .ci/run time. Open: with the model, the
+       controller, the flow and four faults in it, .ci/run took 29 minutes
+       54 s, but the main batch adds up to about 197 CPU-minutes against the
+       150 set aside for it (pending row ci_cpu_budget).
    * - 16
      - A must-fail case of the measurement tests passed on any error line.
      - minor
@@ -263,9 +264,12 @@ Review of the plan for the drawn array
      - With the layout, the model and the controller, the main batch would
        reach about 199 CPU-minutes, past 30 minutes on 8 cores.
      - serious
-     - As for 15. Each circuit fault aims at a one-corner project row
-       (retention_rail_tt for the retention-phase fault).
-     - bench table of the README, .ci/run time. Open, as for 15.
+     - As for 15, and the disturb bench reads one row only. Each circuit
+       fault aims at a one-corner project row (retention_rail_tt,
+       read_access_tt, model_access_tt), and the model bench runs the
+       extracted array beside its block decks.
+     - bench table of the README, .ci/run time. The 30 minutes are met
+       (29 minutes 54 s); the CPU budget is open, as for 15.
    * - 21
      - A keeper on RBL would return the previous word for a read that selects
        no row, so March C- would miss a dead row.

@@ -31,46 +31,60 @@ latched SLEEP ──► power switch: VDD or VRET ──► VDDA (array rail)   
 
 The figures below come from the sign-off run (`signoff run` on
 `signoff/havloop.toml` and `signoff/array.toml`, called by `.ci/run`) of
-commit 3c361e9 on a clean clone with nothing beside it. The access and
-retention benches and the whole-macro pattern simulate the drawn array as
-extracted by Magic (capacitance only). The other benches simulate the
-schematic: the write, hold, disturb and idle benches hold a few cells, and the
-wake and power benches keep the critical-path netlist with its estimated wire
-loads. No figure comes from the model yet. Where a row holds over mismatch,
-the worst of its fixed-seed samples is given.
+commit 905deb8 on a clean clone with nothing beside it. The access and
+retention benches, the whole-macro pattern and the model bench's transistor
+runs simulate the drawn array as extracted by Magic (capacitance only). The
+other benches simulate the schematic: the write, hold, disturb and idle
+benches hold a few cells, and the wake and power benches keep the
+critical-path netlist with its estimated wire loads. Where a row holds over
+mismatch, the worst of its fixed-seed samples is given. Note that sign-off's
+own tables (spec/values.csv and table.md) label every run of this kind-models
+configuration "schematic"; the decks of those runs hold the extracted array
+("array, extracted by Magic" heads their netlist). The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide,
+and [doc/sweeps.md](doc/sweeps.md) the longer runs outside CI.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
 | Read access, CLK to Q | at most 5 ns | 2.45 ns | ss, -20 C | extracted array | met |
 | Write, WWL rise to S and Q settled | at most 3 ns | 0.278 ns | ss, sample 13 of 40 | schematic | met |
 | Hold noise margin at 0.75 V | at least 90 mV | 253.5 mV | fs, sample 19 of 40 | schematic | met |
-| Cells flipped by a read of the opposite value | 0 | 0 (S stayed 262.6 mV from its trip point in the first read of 1 after a wake, and 217.9 mV in the read of 0 onto a high RBL) | every corner, 40 samples | schematic | met |
-| Wake-up, release to the first correct read | at most 30 ns | 2.28 ns | ss, -20 C | schematic, critical path | met |
-| Retention current, ff, 85 C, 0.75 V | at most 400 nA | 281.3 nA | ff, all ones stored | extracted array | met |
+| Cells flipped by a read of the opposite value | 0 | 0 | every corner, 40 samples | schematic | met |
+| Wake-up, release to the first correct read | at most 30 ns | 2.26 ns | ss, -20 C | schematic, critical path | met |
+| Retention current, ff, 85 C, 0.75 V | at most 400 nA | 280.8 nA | ff, all ones stored | extracted array | met |
 | Supply power, tt, 50 MHz | at most 200 uW | 42.9 uW | tt | schematic, critical path | met |
 | Bits read wrong, whole macro, tt | 0 | 0 | tt | extracted array in the whole macro | met |
 | Bits read wrong, whole macro, every corner | 0 | 0 | tt, ss, ff, sf, fs | extracted array in the whole macro | met |
+| Model against the extracted transistors | at most 15 % | 1.46 % | ff | model against extracted array | met |
+| March C- testbench, wrong verdicts | 0 | 0 of 27 cases | tt (model) | model and RTL | met |
+| Unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
+| Route violations of the controller | 0 | 0 | stock OpenROAD flow | layout of the controller | met |
+| Setup and hold slack, slow corner, 5 % derate | at least 0 ns | 13.24 and 0.384 ns | slow Liberty | routed controller | met |
+| Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 14.27 and 0.163 ns | fast Liberty | routed controller | met |
 | Flips on a 0.6 V retention rail (stretch) | 0 | 0 | every corner | extracted array | met, gates nothing |
 | VDDA below VRET in sleep (project row) | at most 20 mV | 1.25 mV | ff | extracted array | met |
 | VDDA below VRET in sleep, tt (project row, target of a planted fault) | at most 20 mV | 0.039 mV | tt | extracted array | met |
 | Only the addressed row's wordlines active (project row) | 0 | 0 | every corner | schematic, cells as loads | met |
-| Retention current at VDD 1.08 V (project row) | at most 400 nA | 302.5 nA | ff, 85 C | extracted array | met |
-| Retention current over mismatch (project row) | at most 400 nA | 329.2 nA | ff, sample 3 of 5 | extracted array | met |
+| Retention current at VDD 1.08 V (project row) | at most 400 nA | 302.1 nA | ff, 85 C | extracted array | met |
+| Retention current over mismatch (project row) | at most 400 nA | 328.5 nA | ff, sample 3 of 5 | extracted array | met |
 | Hold noise margin at VDD 1.32 V (project row) | at least 90 mV | 241.2 mV | fs, sample 19 of 40 | schematic | met |
-| Receiver current of an unread column, awake (project row) | at most 0.1 uA | 0.0122 uA (RBL at 0.05 mV) | ff | schematic | met |
-| Model against the extracted transistors | at most 15 % | not built | | | open |
-| March C- bench, reset test, route and slacks | as locked | not built | | | open |
+| Receiver current of an unread column, awake (project row) | at most 0.1 uA | 0.0122 uA | ff | schematic | met |
+| Read access at tt, 85 C (project row, target of a planted fault) | at most 5 ns | 1.28 ns | tt, 85 C | extracted array | met |
+| Model's read access at tt (project row, target of a planted fault) | at most 5 ns | 1.27 ns | tt | model | met |
 
 The array's own configuration (`signoff/array.toml`) ended in
 SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and the far
 cell's read onto its bitline (row array_read, at most 2 ns) at
 0.677 ns worst (ss, extracted). The planted layout fault, a tie-column loop
-that stops one step short, failed DRC (LU.b) as it must, and the planted
-retention-phase fault, which leaves VDDA floating in sleep, failed the row
-retention_rail_tt.
+that stops one step short, failed DRC (LU.b) as it must.
 
-The macro run ended in SIGNOFF OPEN: every row that failed is listed in
-`signoff/pending`, so the macro is not signed off.
+The macro's run ended in SIGNOFF PASS. Its four planted faults were caught:
+the retention-phase fault (VDDA floating in sleep) failed retention_rail_tt,
+the output latch enabled on the low phase failed read_access_tt (every bit
+missing, 20 ns) and model_access_tt (the model's access rose to about
+10.5 ns), and the March element stepped the wrong way failed bist_bench
+(two coupling faults escaped). The lock comparison is not applicable in a
+clone with nothing beside it; `signoff lock` in the working checkout passed.
 
 ## Layout
 
@@ -134,8 +148,10 @@ rail on its 3.7 pF of decoupling.
 ## Using it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with the PDK's OSDI
-models, GNU make, Python 3 and `signoff`, the project's sign-off tool, which
-is installed on every machine and in CI (`signoff help`). Only a run whose last
+models, Magic, netgen, KLayout with its Python module, Icarus Verilog,
+Verilator, Yosys, OpenROAD with the stock flow (OpenROAD-flow-scripts) at
+`$FLOW_HOME`, GNU make, Python 3 and `signoff`, the project's sign-off tool,
+which is installed on every machine and in CI (`signoff help`). Only a run whose last
 line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed
 only on items listed in `signoff/pending`.
 
@@ -155,59 +171,74 @@ the top levels and the benches' preset and probe files again from
 `circuits/generate.py`. `make layout` draws the array, `make layout-plots`
 draws its pictures, `make margins` measures the layout margins and
 `make crossings` runs the crossings of `doc/crossings.md`, which CI does not
-run. Magic, netgen and KLayout with its Python module must be installed.
+run. `make bist` runs the self-test controller's testbench and reset test,
+`make flow` builds the controller through the stock flow, and
+`make model-test` tests the model. The long sweeps of `doc/sweeps.md` are
+`make montecarlo`, `make fullpattern`, `make retention-floor` and
+`make input-timing`, and `make plots` draws the datasheet's plots from
+simulation runs (it needs matplotlib, which CI does not install).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| circuits/ | One block a file, hand-written SPICE subcircuits. `array.sp`, `array_path.sp`, `wires.sp` and `havloop.sp` (the periphery, the whole macro and the critical path) are generated by `circuits/generate.py`. |
+| circuits/ | One block a file, hand-written SPICE subcircuits. `array.sp`, `array_path.sp`, `wires.sp`, `havloop_periphery.sp` and `havloop.sp` (the whole macro and the critical path) are generated by `circuits/generate.py`. |
 | layout/ | The Magic script of the drawn array, the picture script and the layout-margin measurement. |
-| benches/ | ngspice decks, one for each bench. The measurements that they share with their tests are in `benches/measure/`, and the typed-out presets and probes of the array in `benches/include/` (generated). |
+| benches/ | ngspice decks, one for each bench. The measurements that they share with their tests are in `benches/measure/`, and the typed-out presets and probes of the array in `benches/include/` (generated). `benches/model/` holds the model bench (block decks and the script that runs them, the model and the extracted array), `benches/bist/` the controller's testbench and reset test, and `benches/sweeps.toml` the full-pattern sweep, whose deck `benches/make_fullpattern.py` types out. |
 | signoff/ | The sign-off configurations of the macro and of the drawn array, the locked limits, the list of open items, and the crossings script with its configuration. |
 | tests/ | Tests of the benches' measurements and of the layout margins on synthetic cases (`tests/cases/`), the planted faults (`tests/faults/`), and the sign-off script. |
-| doc/ | The design review table, the notes on design failures, the crossings and the pictures of the layout. |
+| model/ | The timed SystemVerilog model of the macro and the testbench that times its read access. |
+| rtl/ | The March C- self-test controller. |
+| flow/ | The stock OpenROAD flow's configuration for the controller and the script that runs it and reports its figures. |
+| sweeps/ | The retention-floor and input-timing characterisations, outside CI. |
+| doc/ | The datasheet, the design review table, the notes on design failures, the crossings, the sweeps, the datasheet's plots and their script (`doc/plots/`). |
 
 ## Benches
 
-Each bench is an ngspice deck under `benches/`. The critical-path netlist
-keeps rows 0 and 15 and column 15 as cells and the other cells as estimated
-loads. CPU times come from the sign-off run above, in which up to eight runs
-shared eight cores. The whole `.ci/run` took 27 minutes 51 s (1,671 s) and
-196 CPU-minutes of user and system time. The sign-off of the macro took
-1,598 s of it and the array's own sign-off 44 s. A second run on a clean clone
-of commit 41a025c, which changes only documents, gave the same figures in
-29 minutes 32 s and 211 CPU-minutes, so the 30-minute aim has little room
-left.
+Each bench is an ngspice deck under `benches/` unless it is a command. The
+critical-path netlist keeps rows 0 and 15 and column 15 as cells and the
+other cells as estimated loads. CPU times come from the sign-off run above,
+in which up to eight runs shared eight cores, and are each run's time from
+its deck to its log (for the model bench, from its netlist to its log, with
+two ngspice runs side by side). The whole `.ci/run` took 29 minutes 54 s
+(1,794 s) and 209 CPU-minutes of user and system time. The sign-off of the
+macro took 1,700 s of it (1,524 s for the rows and 176 s for the planted
+faults), and the array's own sign-off 52 s.
 
-| Bench | Circuit | Runs in CI | CPU a run at tt | CPU in CI |
+| Bench | Circuit | Runs in CI | Time a run | Time in CI |
 |---|---|---|---|---|
-| pattern | whole macro with the extracted array, 8 cycles, rows 0, 5, 10 and 15 | 5 | 441 s | 36.2 min |
-| access | extracted array at the top level beside the periphery, data and Q preset, two reads | 10 | 203 s | 32.4 min |
-| disturb | two rows and the rule cells through the macro's switch, first read after a release, two full receivers | 200 | 16.6 s | 48.2 min |
-| retention | extracted array, power switch and the line holds, all ones then all zeros | 16 | 93 s | 21.8 min |
-| wake | critical-path netlist, sleep race, sleep, release 0.5 ns before the read | 10 | 113 s | 18.4 min |
-| decode | address path, every address written and read, cells as loads | 5 | 185 s | 15.4 min |
-| write | one column with its drivers | 200 | 5.3 s | 14.6 min |
-| hold | one cell on VRET, butterfly at DC | 240 | 0.8 s | 4.4 min |
-| power | critical-path netlist, 8 cycles alternating write and read | 1 | 195 s | 3.2 min |
-| idle | four columns with their receivers, unread for 1 ms | 5 | 12.7 s | 1.1 min |
-| retention, planted fault | retention bench on a patched copy, tt only | 1 | 85 s | 1.4 min |
-| array_read | far cell of the extracted array onto its bitline | 3 | 20 s | 1.0 min |
+| pattern | whole macro with the extracted array, 8 cycles, rows 0, 5, 10 and 15 | 5 | 514 s | 42.8 min |
+| access | extracted array at the top level beside the periphery, data and Q preset, two reads | 10 | 193 s | 32.1 min |
+| disturb | one row and the rule cells through the macro's switch, first read after a release, two full receivers | 200 | 8.5 s | 28.4 min |
+| retention | extracted array, power switch and the line holds, all ones then all zeros | 16 | 76 s | 20.3 min |
+| wake | critical-path netlist, sleep race, sleep, release 0.5 ns before the read | 10 | 104 s | 17.4 min |
+| model | block decks, the model in Icarus, and the extracted array's read access (command) | 5 | 200 s, two runs side by side | 16.7 min |
+| decode | address path, every address written and read, cells as loads | 5 | 177 s | 14.8 min |
+| write | one column with its drivers | 200 | 4.1 s | 13.6 min |
+| power | critical-path netlist, 8 cycles alternating write and read | 1 | 273 s | 4.5 min |
+| hold | one cell on VRET, butterfly at DC | 240 | 0.9 s | 3.7 min |
+| flow | the controller through the stock OpenROAD flow, then OpenSTA at both corners (command) | 1 | 117 s | 1.9 min |
+| idle | four columns with their receivers, unread for 1 ms | 5 | 16 s | 1.3 min |
+| bist | testbench and reset test of the controller in Icarus (command) | 1 | 0.8 s | 0.0 min |
+| planted faults | output latch (access bench at tt, model bench at tt), retention phase, March direction | 4 | 0.8 to 167 s | 7.4 min |
+| array_read | far cell of the extracted array onto its bitline (array configuration) | 3 | 23 s | 1.2 min |
 
-The runs of the macro's main batch add up to about 196 CPU-minutes, over
-the 150 CPU-minutes that the plan sets aside for them so that the model and
-the controller still fit. Each CPU time is the time from a run's deck to its
-log, with one ngspice thread a run. No bench needs more than the
-default 30 minutes. `tests/measures.sh` feeds every bench's measurement with
-synthetic waveforms of known answer (72 cases, all passing in that run), and
-`tests/margins.sh` feeds the layout-margin measurement with drawn cases
-(22 cases, all passing).
+The rows of the macro's main batch add up to about 197 CPU-minutes, over
+the 150 CPU-minutes set aside for them, and the whole run came within 6 s of
+the 30-minute aim. No bench needs more than the default 30 minutes.
+`tests/measures.sh` feeds every bench's measurement with synthetic waveforms
+of known answer (77 cases, all passing in that run), and `tests/margins.sh`
+feeds the layout-margin measurement with drawn cases (22 cases). The model's
+self-test (80 checks), the tests of the model's access bench (16 cases) and
+of the model bench's measurement (20), of the flow's figures (16), of the
+sweeps' measurements (38) and of the plot reader also ran and passed.
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`,
-which CI prints. The timed SystemVerilog model, the March C- self-test
-controller with its flow, their two planted faults and the datasheet are not
-built yet. The main batch of CI is over its CPU budget, as the bench table
-shows.
+Everything that is not met is listed in `signoff/pending`, which CI prints.
+Every row of the specification is met and both sign-off runs end in
+SIGNOFF PASS. The one open item is the project's own CPU budget: the main
+batch of CI takes about 197 CPU-minutes against the 150 set aside for it,
+and the whole run fits the 30-minute aim with only seconds to spare. The
+pattern, access and disturb benches take more than half of it. Each planted
+fault already aims at a one-corner row.

@@ -70,8 +70,7 @@ write.
 Raise SLEEP while CLK is low, or from 0.1 ns after the falling edge of the
 last access. The latched SLEEP then turns the supply switch off before the
 retention switch turns on, clamps every write wordline, forces the write data
-low and holds every read bitline low. The array rail falls from VDD to VRET
-within about 30 ns, and the VRET source must sink about 1.7 pC at every sleep
+low and holds every read bitline low. The array rail then falls from VDD to VRET over a few tens of nanoseconds, and the VRET source must sink about 1.7 pC at every sleep
 entry as the 3.7 pF of decoupling on the array rail discharges.
 
 Lower SLEEP at least 0.5 ns before the rising edge of the first access after
@@ -88,8 +87,8 @@ wake-up figure times.
 | Parameter | Value | Condition |
 |---|---|---|
 | Clock period | 20 ns at least | 50 % duty |
-| Setup of A, WE, D and SLEEP to the rising edge | @SETUP@ | @SETUP_WHERE@ |
-| Hold of A, WE, D and SLEEP after the rising edge | @HOLD@ | @HOLD_WHERE@ |
+| Setup of A, WE, D and SLEEP to the rising edge | at least 0.1 ns | 19.8 ps needed at worst (A and WE falling, ss, 85 C), schematic search without wire loads (`make input-timing`, see the sweeps) |
+| Hold of A, WE, D and SLEEP after the rising edge | at least 0.1 ns | 36.3 ps needed at worst (D and SLEEP rising, ss, 85 C), same search |
 | SLEEP falling before the first access after a sleep | at least 0.5 ns | the first read was correct down to 0.03 ns at ss (-20 C), in a search on the critical-path schematic |
 | SLEEP rising after the falling edge of the last access | from 0.1 ns | the word written in that cycle is kept (wake bench) |
 
@@ -101,11 +100,44 @@ stated), sf and fs (1.08 V, 85 C), with the retention rail at 0.75 V.
 "Extracted" means that the bench simulated the array as drawn and extracted
 by Magic, "schematic" that it simulated the hand-written netlists with
 estimated wire loads, and "model" that the figure comes from the timed
-SystemVerilog model. @RUN@
+SystemVerilog model. Every figure comes from the sign-off run of commit
+905deb8 (`.ci/run` on a clean clone), unless the table names another run.
+Figures over mismatch are the worst of 40 fixed-seed samples (5 for the
+retention current).
 
-@TABLE@
+| Parameter | Limit | Typical (tt) | Worst | Corner of the worst | Source |
+|---|---|---|---|---|---|
+| Read access, CLK to Q | at most 5 ns | 1.28 ns | 2.45 ns | ss, -20 C | extracted |
+| Read access of the model | within 15 % of the transistors | 1.27 ns | 2.43 ns (0.67 % from 2.44 ns) | ss, -20 C | model |
+| Write, write wordline to S and Q settled | at most 3 ns | 0.161 ns | 0.278 ns | ss, -20 C, sample 13 | schematic |
+| Wake-up, release to the first correct read | at most 30 ns | 1.36 ns | 2.26 ns | ss, -20 C | schematic, critical path |
+| Hold margin on the 0.75 V rail | at least 90 mV | 286.3 mV | 253.5 mV | fs, 85 C, sample 19 | schematic |
+| Hold margin on 0.75 V with VDD at 1.32 V | at least 90 mV | | 241.2 mV | fs, 85 C, sample 19 | schematic |
+| Cells flipped by a read | 0 | 0 | 0 | every corner | schematic |
+| Storage node to its trip point, first read of 1 after a wake | | | 265.0 mV | every corner, 40 samples each | schematic |
+| Storage node to its trip point, read gate on against RBL at VDD | | | 234.0 mV | every corner, 40 samples each | schematic |
+| Supply power, alternating write and read at 50 MHz | at most 200 uW | 42.9 uW | | tt | schematic, critical path |
+| Retention current from VRET | at most 400 nA | 35.1 nA (plot run) | 280.8 nA | ff, 85 C | extracted |
+| Retention current with VDD at 1.08 V | at most 400 nA | | 302.1 nA | ff, 85 C | extracted |
+| Retention current over mismatch | at most 400 nA | | 328.5 nA | ff, 85 C, sample 3 of 5 | extracted |
+| VDDA below VRET in sleep | at most 20 mV | 0.039 mV | 1.25 mV | ff, 85 C | extracted |
+| Receiver current of an unread column, awake | at most 0.1 uA | 0.00017 uA | 0.0122 uA | ff, 85 C | schematic |
+| Bits read wrong, whole macro, 8 accesses | 0 | 0 | 0 | every corner | extracted array in the whole macro |
+| Slowest Q settling in that pattern | | 1.29 ns | 2.48 ns | ss, -20 C | extracted array in the whole macro |
+
+The typical retention current marked "plot run" comes from the runs of
+`make plots` on commit 03e6591. Typical figures over mismatch are the worst
+of the 40 samples at tt. The access rows hold at -20 C and 85 C at every corner; the sign-off run also
+gives 0.79 ns at ff, -20 C as the fastest read.
 
 ![Read access against corner and temperature](access_corners.png)
+
+The plot above is drawn by `make plots` from the sign-off run of commit
+acf8f0a (extracted array), and the plots below from runs of `make plots` on
+commit 03e6591: the wake waveform from the wake bench at tt (schematic,
+critical path), the retention current from the retention bench at ff
+(extracted array), and the butterfly from the cell at tt and fs
+(schematic).
 
 ## Retention
 
@@ -116,11 +148,20 @@ the fast corner.
 
 ![Retention current against temperature](retention_temperature.png)
 
-@RETENTION_TABLE@
+| Temperature | Retention current (ff, 1.32 V, 0.75 V) | VDDA below VRET |
+|---|---|---|
+| -20 C | 10.5 nA | 0.050 mV |
+| 27 C | 35.1 nA | 0.164 mV |
+| 55 C | 95.3 nA | 0.434 mV |
+| 85 C | 281.3 nA | 1.253 mV |
+
+These come from the retention bench on the extracted array, the worse of
+all ones and all zeros, in the runs of `make plots` on commit 03e6591.
 
 The hold margin on the 0.75 V rail is the smaller lobe of the butterfly of
-the cell's two inverters. Data are kept down to a retention rail of
-@VRET_MIN@.
+the cell's two inverters. Every cell kept its data down to a retention rail of
+0.31 V in a 10 s hold with mismatch (fs, 85 C, VDD at 1.32 V, schematic,
+`make retention-floor`). Below that rail a stored 0 is lost first.
 
 ![Hold butterfly at 0.75 V](butterfly.png)
 
@@ -137,7 +178,22 @@ loses every word when VRET falls below V_RET_MIN while the macro sleeps or
 VDD falls below 1.08 V. Set its parameters from the model bench of the
 corner that you simulate:
 
-@MODEL_TABLE@
+| Parameter (ns) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| T_CLK_WL | 0.423 | 0.672 | 0.303 | 0.537 | 0.542 |
+| T_WL_RBL | 0.530 | 0.984 | 0.344 | 0.656 | 0.721 |
+| T_RBL_Q | 0.314 | 0.770 | 0.159 | 0.446 | 0.356 |
+| T_CLK_REN | 0.224 | 0.342 | 0.168 | 0.279 | 0.290 |
+| T_REN_Q | 0.162 | 0.276 | 0.106 | 0.203 | 0.202 |
+| T_WRITE | 0.504 | 0.797 | 0.364 | 0.635 | 0.653 |
+| T_WAKE | 2.241 | 2.744 | 1.816 | 2.210 | 2.614 |
+| Model access (read of 1) | 1.267 | 2.426 | 0.806 | 1.639 | 1.619 |
+| Extracted array (read of 1) | 1.280 | 2.442 | 0.818 | 1.651 | 1.637 |
+| Model against transistors | 1.02 % | 0.67 % | 1.46 % | 0.71 % | 1.10 % |
+
+The corners are those of the electrical characteristics (ss at -20 C). The
+defaults of the model are the tt column, with T_SETUP and T_HOLD at 0.1 ns,
+T_SLEEP_LEAD at 0.5 ns and V_RET_MIN at 0.31 V.
 
 ## Self-test
 
@@ -159,4 +215,11 @@ Reset is synchronous and active low.
 | mem_a, mem_we, mem_d | outputs | To A, WE and D of the macro. |
 | mem_q | input | From Q of the macro. |
 
-@BIST_TABLE@
+The controller passed its testbench around the model (27 cases: the
+fault-free run and stuck-at, transition, address-decoder, idempotent and
+inversion coupling faults with the aggressor above and below the victim, 0
+wrong verdicts) and its reset test (0 unknown outputs). Built with
+sg13g2_stdcell through the stock OpenROAD flow at a 20 ns clock, it has 265
+instances on a 160 by 160 um die, no route violation, and with a 5 % derate
+a worst setup and hold slack of 13.24 and 0.384 ns at the slow corner and
+14.27 and 0.163 ns at the fast corner.
