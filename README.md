@@ -131,6 +131,8 @@ the same rising edge.
 
 | Parameter | Value | Condition |
 |---|---|---|
+| Setup of every input to the rising edge | at least 0.1 ns | 19.8 ps needed at worst (ss, 85 C), `make input-timing` on the schematic without wire loads |
+| Hold of every input after the rising edge | at least 0.1 ns | 36.3 ps needed at worst (ss, 85 C), same search |
 | SLEEP falling before the rising edge of the first access | at least 0.5 ns | the first read was correct down to 0.03 ns at ss (-20 C) and 0.07 ns at fs (85 C), and at 0.4 ns at tt, in a search on the critical-path schematic outside CI |
 | SLEEP rising after the falling edge of the last access | from 0.1 ns | the word written in that cycle is kept (wake bench) |
 
