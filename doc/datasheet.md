@@ -70,8 +70,10 @@ write.
 Raise SLEEP while CLK is low, or from 0.1 ns after the falling edge of the
 last access. The latched SLEEP then turns the supply switch off before the
 retention switch turns on, clamps every write wordline, forces the write data
-low and holds every read bitline low. The array rail then falls from VDD to VRET over a few tens of nanoseconds, and the VRET source must sink about 1.7 pC at every sleep
-entry as the 3.7 pF of decoupling on the array rail discharges.
+low and holds every read bitline low. The array rail then falls from VDD to
+VRET over a few tens of nanoseconds, and the VRET source must sink about
+1.7 pC at every sleep entry as the 3.7 pF of decoupling on the array rail
+discharges.
 
 Lower SLEEP at least 0.5 ns before the rising edge of the first access after
 a sleep. The release turns the retention switch off before the supply switch
@@ -123,12 +125,12 @@ retention current).
 | VDDA below VRET in sleep | at most 20 mV | 0.039 mV | 1.25 mV | ff, 85 C | extracted |
 | Receiver current of an unread column, awake | at most 0.1 uA | 0.00017 uA | 0.0122 uA | ff, 85 C | schematic |
 | Bits read wrong, whole macro, 8 accesses | 0 | 0 | 0 | every corner | extracted array in the whole macro |
-| Slowest Q settling in that pattern | | 1.29 ns | 2.48 ns | ss, -20 C | extracted array in the whole macro |
+| Slowest Q settling in that pattern | | 1.29 ns | 2.47 ns | ss, -20 C | extracted array in the whole macro |
 
 The typical retention current marked "plot run" comes from the runs of
 `make plots` on commit 03e6591. Typical figures over mismatch are the worst
-of the 40 samples at tt. The access rows hold at -20 C and 85 C at every corner; the sign-off run also
-gives 0.79 ns at ff, -20 C as the fastest read.
+of the 40 samples at tt. The access rows hold at -20 C and 85 C at every
+corner, and the fastest read of the sign-off run is 0.79 ns at ff, -20 C.
 
 ![Read access against corner and temperature](access_corners.png)
 
