@@ -191,3 +191,18 @@ measurement counts the bit as missing with the whole window as its delay
 (20 ns). In the model bench the read enable to Q delay came out as 0, which
 the model's access bench refused. A delay of 0 is now allowed for that path
 only, and the model's access rose to 10.46 ns at tt with the fault.
+
+## One write sample found no operating point (write bench, ss, Monte Carlo)
+
+In the 1,000-sample sweep of the write bench at ss, sample 272 stopped in its
+operating point with "timestep too small", so it gives no figure. The other
+999 met the limit (0.2932 ns worst). The cause was not found; the 40 samples
+that CI runs are not affected. It is kept as a miss in the sweeps.
+
+## Sign-off voided the full-pattern runs (full-pattern sweep)
+
+The sweep's configuration did not list the settle measure in may_fail, as
+the pattern bench does, and a bit that keeps its value from one read to the
+next has no crossing to time. Every run was voided although it printed its
+figures. The configuration now lists it, and the figures of that sweep were
+read from the run logs.
