@@ -5,7 +5,8 @@ CONFIG := signoff/havloop.toml
 CORNER ?= tt
 
 .PHONY: all netlists cases check-generated pattern bench test signoff crossings clean layout layout-plots margins margins-test \
-	model-test bist bist-lint flow flow-test montecarlo fullpattern plots retention-floor input-timing sweep-test
+	model-test bist bist-lint flow flow-test montecarlo fullpattern plots retention-floor input-timing sweep-test \
+	nodesets nodesets-test cpu-test
 
 all: netlists cases
 
@@ -35,13 +36,38 @@ bench:
 pattern:
 	signoff sim $(CONFIG) pattern --corner $(CORNER)
 
+# starting guesses of the operating points of the access, wake, retention and
+# write benches and the model bench's long decks, typed out from their typical
+# runs; run after a change to the circuit
+NODESET_RUNS := build/signoff/havloop.sim
+nodesets: netlists layout
+	signoff sim $(CONFIG) access --corner tt --at temp=85
+	$(PYTHON) benches/make_nodesets.py access $(NODESET_RUNS).access/spec/access/tt_temp_85.0 --skip 'xarray\.'
+	signoff sim $(CONFIG) wake --corner tt --at temp=85
+	$(PYTHON) benches/make_nodesets.py wake $(NODESET_RUNS).wake/spec/wake/tt_temp_85.0
+	signoff sim $(CONFIG) retention --corner tt --samples 0
+	$(PYTHON) benches/make_nodesets.py retention $(NODESET_RUNS).retention/spec/retention/tt --skip 'xarray\.' --skip 's[0-9]+_[0-9]+$$'
+	signoff sim $(CONFIG) write --corner tt --samples 0
+	$(PYTHON) benches/make_nodesets.py write $(NODESET_RUNS).write/spec/write/tt
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) benches/make_nodesets.py model_frontend $(NODESET_RUNS).model/spec/model/tt/frontend.sp
+	$(PYTHON) benches/make_nodesets.py model_column $(NODESET_RUNS).model/spec/model/tt/column.sp --skip 'xarray\.'
+
+# tests of the starting-guess script on small run folders
+nodesets-test:
+	$(PYTHON) tests/nodesets_test.py
+
+# tests of the CPU figure that the sign-off script prints
+cpu-test:
+	tests/cpu_seconds_test.sh
+
 # the whole sign-off, as CI runs it
 signoff: check-generated layout
 	tests/signoff.sh
 
 test: check-generated layout
 	tests/measures.sh
-	$(MAKE) model-test flow-test sweep-test
+	$(MAKE) model-test flow-test sweep-test nodesets-test cpu-test
 	$(MAKE) margins-test margins
 	tests/signoff.sh
 

@@ -8,6 +8,10 @@
 * (0 after 1), each timed up to the next rising edge.
 .include include/access_preset.sp
 
+* starting guesses for the rest of the operating point, which otherwise falls
+* back to gmin stepping and takes half of the run
+.include include/access_nodeset.sp
+
 * output latches holding 0
 .ic v(xperiphery.xrr0.z)={vdd} v(xperiphery.xrr0.zb)=0 v(xperiphery.xrr1.z)={vdd} v(xperiphery.xrr1.zb)=0
 .ic v(xperiphery.xrr2.z)={vdd} v(xperiphery.xrr2.zb)=0 v(xperiphery.xrr3.z)={vdd} v(xperiphery.xrr3.zb)=0
@@ -80,6 +84,9 @@ XLQ14 ql14 q14 vdd 0 sg13g2_buf_1
 XLQ15 ql15 q15 vdd 0 sg13g2_buf_1
 
 .save v(clk) v(vdd) v(rwl15) v(rwlb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* Steps of at most 0.1 ns: at ss and -20 C the access time read 2.4394 ns with
+* steps of at most 1 ns, 2.4424 ns at 0.2 ns, 2.4547 ns at 0.1 ns and 2.4627 ns
+* at 0.05 ns, so a longer step would understate it.
 .tran 0.1n 44.5n
 
 .control

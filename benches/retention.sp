@@ -88,26 +88,10 @@ XARRAY rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13
 + wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2
 + rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdda vdd 0 array
 
-* Start the switch asleep and each receiver's latch at 0. Without these the
-* operating point needed gmin stepping, which took half of each run.
-.nodeset v(vdda)={vret} v(xpower.sleepb)=0 v(xpower.na)={vdd} v(xpower.nab)=0 v(xpower.ga)={vdd}
-.nodeset v(xpower.nr)=0 v(xpower.nrb)={vdd} v(xpower.gr)=0
-.nodeset v(xrr0.y)={vdd} v(xrr0.renb)={vdd} v(xrr0.z)={vdd} v(xrr0.zb)=0 v(xrr0.w)={vdd} v(q0)=0 v(rbl0)=0
-.nodeset v(xrr1.y)={vdd} v(xrr1.renb)={vdd} v(xrr1.z)={vdd} v(xrr1.zb)=0 v(xrr1.w)={vdd} v(q1)=0 v(rbl1)=0
-.nodeset v(xrr2.y)={vdd} v(xrr2.renb)={vdd} v(xrr2.z)={vdd} v(xrr2.zb)=0 v(xrr2.w)={vdd} v(q2)=0 v(rbl2)=0
-.nodeset v(xrr3.y)={vdd} v(xrr3.renb)={vdd} v(xrr3.z)={vdd} v(xrr3.zb)=0 v(xrr3.w)={vdd} v(q3)=0 v(rbl3)=0
-.nodeset v(xrr4.y)={vdd} v(xrr4.renb)={vdd} v(xrr4.z)={vdd} v(xrr4.zb)=0 v(xrr4.w)={vdd} v(q4)=0 v(rbl4)=0
-.nodeset v(xrr5.y)={vdd} v(xrr5.renb)={vdd} v(xrr5.z)={vdd} v(xrr5.zb)=0 v(xrr5.w)={vdd} v(q5)=0 v(rbl5)=0
-.nodeset v(xrr6.y)={vdd} v(xrr6.renb)={vdd} v(xrr6.z)={vdd} v(xrr6.zb)=0 v(xrr6.w)={vdd} v(q6)=0 v(rbl6)=0
-.nodeset v(xrr7.y)={vdd} v(xrr7.renb)={vdd} v(xrr7.z)={vdd} v(xrr7.zb)=0 v(xrr7.w)={vdd} v(q7)=0 v(rbl7)=0
-.nodeset v(xrr8.y)={vdd} v(xrr8.renb)={vdd} v(xrr8.z)={vdd} v(xrr8.zb)=0 v(xrr8.w)={vdd} v(q8)=0 v(rbl8)=0
-.nodeset v(xrr9.y)={vdd} v(xrr9.renb)={vdd} v(xrr9.z)={vdd} v(xrr9.zb)=0 v(xrr9.w)={vdd} v(q9)=0 v(rbl9)=0
-.nodeset v(xrr10.y)={vdd} v(xrr10.renb)={vdd} v(xrr10.z)={vdd} v(xrr10.zb)=0 v(xrr10.w)={vdd} v(q10)=0 v(rbl10)=0
-.nodeset v(xrr11.y)={vdd} v(xrr11.renb)={vdd} v(xrr11.z)={vdd} v(xrr11.zb)=0 v(xrr11.w)={vdd} v(q11)=0 v(rbl11)=0
-.nodeset v(xrr12.y)={vdd} v(xrr12.renb)={vdd} v(xrr12.z)={vdd} v(xrr12.zb)=0 v(xrr12.w)={vdd} v(q12)=0 v(rbl12)=0
-.nodeset v(xrr13.y)={vdd} v(xrr13.renb)={vdd} v(xrr13.z)={vdd} v(xrr13.zb)=0 v(xrr13.w)={vdd} v(q13)=0 v(rbl13)=0
-.nodeset v(xrr14.y)={vdd} v(xrr14.renb)={vdd} v(xrr14.z)={vdd} v(xrr14.zb)=0 v(xrr14.w)={vdd} v(q14)=0 v(rbl14)=0
-.nodeset v(xrr15.y)={vdd} v(xrr15.renb)={vdd} v(xrr15.z)={vdd} v(xrr15.zb)=0 v(xrr15.w)={vdd} v(q15)=0 v(rbl15)=0
+* Starting guesses for the sleep state of the switch, the line holds and the
+* receivers. Without them the operating point needed gmin stepping, which took
+* more than half of each run.
+.include include/retention_nodeset.sp
 
 .save i(VRET) v(vdd) v(vret) v(vdda) v(sleep)
 .tran 0.5n 24n

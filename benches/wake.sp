@@ -69,6 +69,10 @@ XLOAD13 out13 q13 vdd 0 sg13g2_buf_1
 XLOAD14 out14 q14 vdd 0 sg13g2_buf_1
 XLOAD15 out15 q15 vdd 0 sg13g2_buf_1
 
+* starting guesses for the rest of the operating point, which otherwise falls
+* back to gmin stepping
+.include include/wake_nodeset.sp
+
 .save v(vdd) v(clk) v(sleep) v(xdut.xperiphery.sleepl) v(xdut.vdda) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .save v(xdut.xarray.x15_0.s) v(xdut.xarray.x15_1.s) v(xdut.xarray.x15_2.s) v(xdut.xarray.x15_3.s) v(xdut.xarray.x15_4.s) v(xdut.xarray.x15_5.s) v(xdut.xarray.x15_6.s) v(xdut.xarray.x15_7.s) v(xdut.xarray.x15_8.s) v(xdut.xarray.x15_9.s) v(xdut.xarray.x15_10.s) v(xdut.xarray.x15_11.s) v(xdut.xarray.x15_12.s) v(xdut.xarray.x15_13.s) v(xdut.xarray.x15_14.s) v(xdut.xarray.x15_15.s)
 .tran 0.5n 117n

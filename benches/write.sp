@@ -17,10 +17,11 @@ VRST rst_src 0 PWL(0 0 0.5n 0 0.6n {vdd})
 XBRST rstb rst_src vdd 0 sg13g2_buf_1
 
 * Write data from a flip-flop on the falling edge, as the data latch opens
-* only after the wordline has closed. Reset writes 0 at 2 ns, then 1 at
-* 22 ns over 0, then 0 at 42 ns over 1.
-VD d_in 0 PWL(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
-XFD dl clkn d_in rstb vdd 0 sg13g2_dfrbpq_1
+* only after the wordline has closed. The column is preset to 0. The flop's
+* inverted output, high from reset, writes 1 over 0 at 2 ns; the falling edge
+* at 12 ns takes D high, and 0 is written over 1 at 22 ns.
+VD d_in 0 PWL(0 0 5n 0 5.1n {vdd})
+XFD dl_n dl clkn d_in rstb vdd 0 sg13g2_dfrbp_1
 
 * static controls from tie cells
 XTROW row vdd 0 sg13g2_tiehi
@@ -45,7 +46,13 @@ XTWWLB wwlb_off vdd 0 sg13g2_tiehi
 XTRWL rwl_off vdd 0 sg13g2_tielo
 XTRWLB rwlb_off vdd 0 sg13g2_tiehi
 
-* column of 16 cells, row 15 written
+* column of 16 cells storing 0, row 15 written
+.ic v(xcell0.s)=0 v(xcell0.sb)={vdd} v(xcell1.s)=0 v(xcell1.sb)={vdd} v(xcell2.s)=0 v(xcell2.sb)={vdd}
+.ic v(xcell3.s)=0 v(xcell3.sb)={vdd} v(xcell4.s)=0 v(xcell4.sb)={vdd} v(xcell5.s)=0 v(xcell5.sb)={vdd}
+.ic v(xcell6.s)=0 v(xcell6.sb)={vdd} v(xcell7.s)=0 v(xcell7.sb)={vdd} v(xcell8.s)=0 v(xcell8.sb)={vdd}
+.ic v(xcell9.s)=0 v(xcell9.sb)={vdd} v(xcell10.s)=0 v(xcell10.sb)={vdd} v(xcell11.s)=0 v(xcell11.sb)={vdd}
+.ic v(xcell12.s)=0 v(xcell12.sb)={vdd} v(xcell13.s)=0 v(xcell13.sb)={vdd} v(xcell14.s)=0 v(xcell14.sb)={vdd}
+.ic v(xcell15.s)=0 v(xcell15.sb)={vdd}
 XCELL0 wbl rbl wwl_off wwlb_off rwl_off rwlb_off vdd vdd 0 cell
 XCELL1 wbl rbl wwl_off wwlb_off rwl_off rwlb_off vdd vdd 0 cell
 XCELL2 wbl rbl wwl_off wwlb_off rwl_off rwlb_off vdd vdd 0 cell
@@ -64,8 +71,12 @@ XCELL14 wbl rbl wwl_off wwlb_off rwl_off rwlb_off vdd vdd 0 cell
 XCELL15 wbl rbl wwl wwlb rwl rwlb vdd vdd 0 cell
 XCRBL rbl 0 cparasitic c=10f
 
+* starting guesses for the rest of the operating point, which otherwise falls
+* back to gmin stepping
+.include include/write_nodeset.sp
+
 .save v(vdd) v(wwl) v(xcell15.s) v(xcell15.q)
-.tran 0.5n 52n
+.tran 0.5n 32n
 
 .control
 run

@@ -338,3 +338,36 @@ Review of the model, the controller and the flow
        array before it reads, so that first edge loses nothing that is
        checked.
      - reset test, row bist_reset (outputs counted after release).
+
+Review of the CPU budget
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - An operating point with .ic lines that falls back to gmin stepping
+       takes more than half of its run (246 of 385 s in an access run at tt,
+       85 C), so the access, wake, retention, write and model benches could
+       not fit the CPU budget however their transients were cut.
+     - major
+     - Starting guesses for every node that the .ic lines leave free, typed
+       out by benches/make_nodesets.py from each deck's typical run; the
+       stored data stay fixed by .ic lines.
+     - tests/nodesets_test.py, the sign-off run's logs (no gmin stepping in
+       those decks), and the CPU line that tests/signoff.sh prints.
+   * - 28
+     - Longer time steps would understate read access: at ss and -20 C it
+       read 2.4394 ns with steps of at most 1 ns against 2.4547 ns at 0.1 ns
+       and 2.4627 ns at 0.05 ns.
+     - minor
+     - The access bench keeps steps of at most 0.1 ns, and the datasheet
+       gives the figure's step dependence (about 10 ps at ss).
+     - access bench, row read_access; the step trial is in the design
+       failures.

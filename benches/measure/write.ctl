@@ -8,12 +8,12 @@ let zero_level = 0.1 * supply
 let one_value = 1
 let zero_value = 0
 
-* write wordline of 1 over 0 from 22 ns and of 0 over 1 from 42 ns
-meas tran one_edge when v(wwl)=$&half rise=1 from=20n
-meas tran zero_edge when v(wwl)=$&half rise=1 from=40n
+* first write wordline writes 1 over 0, the second 0 over 1
+meas tran one_edge when v(wwl)=$&half rise=1
+meas tran zero_edge when v(wwl)=$&half rise=2
 
 * Time S and Q to their last crossing of 90 % (10 % for a 0) within 9 ns
-* of the wordline rise, which keeps the second write inside the run's 52 ns.
+* of the wordline rise, which keeps the second write inside the run's 32 ns.
 * A node that ends the window on the wrong side is reported as an error and
 * leaves the write figures unset.
 let missing = 0

@@ -113,8 +113,12 @@ def assemble(name, work, netlist, header):
     includes = [header, netlist, f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     if name in ("frontend", "access"):
         includes.append(ROOT / "circuits" / "havloop_periphery.sp")
+    # the access deck's data, and the starting guesses of the long decks' operating points
     if name == "access":
-        body = (ROOT / "benches" / "include" / "access_preset.sp").read_text() + body
+        body = "".join((ROOT / "benches" / "include" / f"access_{part}.sp").read_text()
+                       for part in ("preset", "nodeset")) + body
+    elif name in ("frontend", "column"):
+        body = (ROOT / "benches" / "include" / f"model_{name}_nodeset.sp").read_text() + body
 
     # The extracted array names its nodes flat (x15_0_s), the schematic by instance (x15_0.s).
     if re.search(r"\bx15_0_s\b", Path(netlist).read_text(), re.IGNORECASE):

@@ -206,3 +206,33 @@ the pattern bench does, and a bit that keeps its value from one read to the
 next has no crossing to time. Every run was voided although it printed its
 figures. The configuration now lists it, and the figures of that sweep were
 read from the run logs.
+
+## Operating points with .ic lines fell back to gmin stepping (access, wake, retention, write and model benches)
+
+The first Newton solve of these operating points stopped on a singular
+matrix at an internal node of a PSP transistor, or did not converge, and
+ngspice went on to dynamic gmin stepping. With the .ic lines of the preset
+data, gmin stepping took more than half of each run: 246 of 385 s in an
+access run at tt, 85 C, and up to 190 s of a retention run with mismatch,
+where the plain `op` of the same circuit took 11 s. Cause: from a start at
+0 V the periphery's latches, the switch and the flip-flops leave the matrix
+near singular. Fix: each of these decks includes starting guesses for every
+node that its .ic lines leave free, typed out by benches/make_nodesets.py
+from the operating point of its typical run (`make nodesets`). The access
+run fell to 202 s with the same figures to 1 fs, and wake at ss, -20 C read
+2.2646 ns as before. At ff the retention current read 281.3 against 280.8 nA:
+the two operating points agree to 3 uV, and the difference comes from the
+transient's averaged current. The stored data are still fixed by .ic lines:
+guessing them with .nodeset lines instead lost row 0's zeros to gmin
+stepping in a trial, so it was not kept.
+
+## Read access depends on the time step (access bench, ss)
+
+At ss and -20 C the access time read 2.4394 ns with steps of at most 1 ns,
+2.4424 ns at 0.2 ns, 2.4547 ns at 0.1 ns and 2.4627 ns at 0.05 ns, on the
+same deck with starting guesses. At tt and 85 C steps of at most 1 ns moved
+it by only 0.5 ps. Longer steps, which would have saved a fifth of the
+transient, were therefore not taken, and the bench keeps its 0.1 ns. The
+figure at ss carries about 10 ps (0.4 %) from the step, far inside the
+5 ns limit; the model bench's transistor reference runs at 0.2 ns steps and
+reads 12 ps lower than the access bench at that corner.

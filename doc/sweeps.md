@@ -27,6 +27,12 @@ Sample 272 of the write bench at ss stopped in its operating point
 sample is not one of the 40 that CI runs. It is a failure of the run, not a
 write that missed its limit, and it is listed here as a miss.
 
+The write bench has changed since these runs: its column starts from a
+preset 0, it runs the two timed writes only, its operating point starts from
+typed-out guesses, and its data flip-flop is another kit cell, which changes
+the mismatch draw of every sample. The 1,000-sample write run was not
+repeated on the changed bench.
+
 ## Full pattern
 
 `make fullpattern` writes every word with its own value and reads all 16
