@@ -36,9 +36,9 @@ bench:
 pattern:
 	signoff sim $(CONFIG) pattern --corner $(CORNER)
 
-# starting guesses of the operating points of the access, wake, retention and
-# write benches and the model bench's long decks, typed out from their typical
-# runs; run after a change to the circuit
+# starting guesses of the operating points of the access, wake, retention,
+# write and disturb benches and the model bench's long decks, typed out from
+# their typical runs; run after a change to the circuit
 NODESET_RUNS := build/signoff/havloop.sim
 nodesets: netlists layout
 	signoff sim $(CONFIG) access --corner tt --at temp=85
@@ -49,6 +49,8 @@ nodesets: netlists layout
 	$(PYTHON) benches/make_nodesets.py retention $(NODESET_RUNS).retention/spec/retention/tt --skip 'xarray\.' --skip 's[0-9]+_[0-9]+$$'
 	signoff sim $(CONFIG) write --corner tt --samples 0
 	$(PYTHON) benches/make_nodesets.py write $(NODESET_RUNS).write/spec/write/tt
+	signoff sim $(CONFIG) disturb --corner tt --samples 0
+	$(PYTHON) benches/make_nodesets.py disturb $(NODESET_RUNS).disturb/spec/disturb/tt
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) benches/make_nodesets.py model_frontend $(NODESET_RUNS).model/spec/model/tt/frontend.sp
 	$(PYTHON) benches/make_nodesets.py model_column $(NODESET_RUNS).model/spec/model/tt/column.sp --skip 'xarray\.'

@@ -38,16 +38,11 @@ XBRA rowa vdd vdd 0 sg13g2_buf_2
 XCTRL clk lo sleepl clki clkb clkd clkdb ren wen vdd 0 control
 XLSLP sleep sleepl clkd clkdb vdd 0 input_latch
 
-* Start the operating points asleep with the clock low. Without these the
-* cross-coupled gates of the switch sent every operating point into source
-* stepping, which took 24 s of the run.
-.nodeset v(sleepl)={vdd} v(xlslp.x)={vdd} v(xlslp.xb)=0 v(xlslp.y)={vdd}
-.nodeset v(xsw.sleepb)=0 v(xsw.na)={vdd} v(xsw.nab)=0 v(xsw.ga)={vdd}
-.nodeset v(xsw.nr)=0 v(xsw.nrb)={vdd} v(xsw.gr)=0
-.nodeset v(clkb)={vdd} v(clki)=0 v(xctrl.rn)={vdd} v(xctrl.rnt)={vdd}
-.nodeset v(xctrl.rw)=0 v(xctrl.rm)={vdd} v(xctrl.rma)=0 v(xctrl.rmb)={vdd}
-.nodeset v(xctrl.clkr)=0 v(clkdb)={vdd} v(clkd)=0
-.nodeset v(xctrl.renn)={vdd} v(ren)=0 v(xctrl.wenn)={vdd} v(wen)=0
+* Start the operating points asleep with the clock low, from guesses for
+* every node that the .ic lines leave free. With guesses for the switch and
+* the control alone, every run at ss and about half of those at sf and fs
+* still fell back to gmin stepping, which took a third of such a run.
+.include include/disturb_nodeset.sp
 
 * wordline driver of row A, 12 fF of wire on each wordline
 XWA rowa ren wen sleepl rwla rwlba wwla wwlba vdd 0 wordline_driver

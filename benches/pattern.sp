@@ -18,24 +18,26 @@ XCLOCK clk clock_source vdd 0 sg13g2_buf_8
 VRST reset_source 0 pwl(0 0 2n 0 2.1n {vdd})
 XRESET reset_b reset_source vdd 0 sg13g2_buf_4
 
-* operations, one per cycle, launched at the edge before the one that executes them
+* operations, one per cycle, launched at the edge before the one that executes
+* them; the first comes from the flip-flops' reset state and runs at the first
+* edge, 3 ns after reset
 *   1 write row 0  0x0000    5 read row 0
 *   2 write row 5  0xFFFF    6 read row 5
 *   3 write row 10 0x5555    7 read row 10
 *   4 write row 15 0xAAAA    8 read row 15
-VA02 a02_next 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd} 75n {vdd} 75.1n 0
-+ 95n 0 95.1n {vdd} 115n {vdd} 115.1n 0 135n 0 135.1n {vdd})
-VA13 a13_next 0 pwl(0 0 35n 0 35.1n {vdd} 75n {vdd} 75.1n 0 115n 0 115.1n {vdd})
-VWE we_next 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
-VDE d_even_next 0 pwl(0 0 15n 0 15.1n {vdd} 55n {vdd} 55.1n 0)
-VDO d_odd_next 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd} 75n {vdd} 75.1n 0)
+VA02 a02_next 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 35n 0 35.1n {vdd} 55n {vdd} 55.1n 0
++ 75n 0 75.1n {vdd} 95n {vdd} 95.1n 0 115n 0 115.1n {vdd})
+VA13 a13_next 0 pwl(0 0 15n 0 15.1n {vdd} 55n {vdd} 55.1n 0 95n 0 95.1n {vdd})
+VWEN we_n_next 0 pwl(0 0 55n 0 55.1n {vdd})
+VDE d_even_next 0 pwl(0 {vdd} 35n {vdd} 35.1n 0)
+VDO d_odd_next 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 35n 0 35.1n {vdd} 55n {vdd} 55.1n 0)
 
-* input flip-flops
+* input flip-flops; WE from an inverted output, so that reset means a write
 XFA0 a0 clk a02_next reset_b vdd 0 sg13g2_dfrbpq_1
 XFA1 a1 clk a13_next reset_b vdd 0 sg13g2_dfrbpq_1
 XFA2 a2 clk a02_next reset_b vdd 0 sg13g2_dfrbpq_1
 XFA3 a3 clk a13_next reset_b vdd 0 sg13g2_dfrbpq_1
-XFWE we clk we_next reset_b vdd 0 sg13g2_dfrbpq_1
+XFWE we_q we clk we_n_next reset_b vdd 0 sg13g2_dfrbp_1
 XFD0 d0 clk d_even_next reset_b vdd 0 sg13g2_dfrbpq_1
 XFD1 d1 clk d_odd_next reset_b vdd 0 sg13g2_dfrbpq_1
 XFD2 d2 clk d_even_next reset_b vdd 0 sg13g2_dfrbpq_1
@@ -80,7 +82,7 @@ XL15 l15 q15 vdd 0 sg13g2_buf_1
 + v(q12) v(q13) v(q14) v(q15)
 * KLU cuts the time of each iteration on this netlist by a third
 .options klu
-.tran 0.2n 182n
+.tran 0.2n 162n
 
 .control
 run

@@ -206,10 +206,13 @@ scratch decks built from the landed blocks.
      - Lighter disturb netlist, retention on the array with the switch and
        the line holds, access on two reads with preset data, KLU and trimmed
        transients in the long benches, and faults aimed at one-corner rows.
-     - bench table of the README, .ci/run time. Open: with the model, the
-       controller, the flow and four faults in it, .ci/run took 29 minutes
-       54 s, but the main batch adds up to about 197 CPU-minutes against the
-       150 set aside for it (pending row ci_cpu_budget).
+     - bench table of the README, .ci/run time and the CPU line of
+       tests/signoff.sh. Open: in the run of cbb4ed6 the macro's sign-off
+       took 259 CPU-minutes and .ci/run 36 minutes 55 s, on a machine that
+       ran the unchanged benches 1.49 times slower than the one of the run
+       of 905deb8 (about 173 CPU-minutes and 25 minutes at that speed),
+       against 150 CPU-minutes and 30 minutes (pending row ci_cpu_budget,
+       four attempts recorded).
    * - 16
      - A must-fail case of the measurement tests passed on any error line.
      - minor
@@ -268,8 +271,10 @@ Review of the plan for the drawn array
        fault aims at a one-corner project row (retention_rail_tt,
        read_access_tt, model_access_tt), and the model bench runs the
        extracted array beside its block decks.
-     - bench table of the README, .ci/run time. The 30 minutes are met
-       (29 minutes 54 s); the CPU budget is open, as for 15.
+     - bench table of the README, .ci/run time. Open, as for 15: the run
+       of cbb4ed6 took 36 minutes 55 s on a slower machine (about 25
+       minutes at the speed of the run of 905deb8, which took 29 minutes
+       54 s).
    * - 21
      - A keeper on RBL would return the previous word for a read that selects
        no row, so March C- would miss a dead row.
@@ -354,14 +359,20 @@ Review of the CPU budget
    * - 27
      - An operating point with .ic lines that falls back to gmin stepping
        takes more than half of its run (246 of 385 s in an access run at tt,
-       85 C), so the access, wake, retention, write and model benches could
-       not fit the CPU budget however their transients were cut.
+       85 C), so the access, wake, retention, write, disturb and model
+       benches could not fit the CPU budget however their transients were
+       cut.
      - major
      - Starting guesses for every node that the .ic lines leave free, typed
        out by benches/make_nodesets.py from each deck's typical run; the
        stored data stay fixed by .ic lines.
-     - tests/nodesets_test.py, the sign-off run's logs (no gmin stepping in
-       those decks), and the CPU line that tests/signoff.sh prints.
+     - tests/nodesets_test.py and the logs of the sign-off runs: none of the
+       access, wake, retention and write runs and none of the model bench's
+       frontend, column and access decks used gmin stepping in the run of
+       cbb4ed6 (the model bench's 3-second write deck still does). The
+       disturb bench, whose hand-typed guesses covered the switch and the
+       control only, still did in 86 of its 200 runs there, and now takes
+       typed-out guesses as well.
    * - 28
      - Longer time steps would understate read access: at ss and -20 C it
        read 2.4394 ns with steps of at most 1 ns against 2.4547 ns at 0.1 ns

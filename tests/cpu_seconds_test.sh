@@ -8,7 +8,7 @@ passed=0
 failed=0
 expect() {
   local case=$1 want=$2 got
-  got=$(cpu_seconds_of "tests/cases/cpu/$case.txt")
+  got=$(cpu_seconds_of "tests/cases/cpu/$case.txt" 2> /dev/null)
   local code=$?
   if { [ "$want" = fail ] && [ $code -ne 0 ] && [ -z "$got" ]; } || { [ "$want" != fail ] && [ $code -eq 0 ] && [ "$got" = "$want" ]; }; then
     echo "cpu: $case passed"; passed=$((passed + 1))

@@ -26,7 +26,7 @@ let errors = 0
 let slowest = 0
 let read = 0
 while read lt 4
-  let count = read + 6
+  let count = read + 5
   meas tran edge when v(clk)=$&half rise=$&count
   let sample = edge + 15n
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

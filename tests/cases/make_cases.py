@@ -23,7 +23,7 @@ def pwl(changes, start=0.0):
     return "pwl(" + " ".join(points) + ")"
 
 
-# pattern: reads at rising edges 6 to 9 expect 0x0000, 0xFFFF, 0x5555, 0xAAAA
+# pattern: reads at rising edges 5 to 8 expect 0x0000, 0xFFFF, 0x5555, 0xAAAA
 WORDS = (0x0000, 0xFFFF, 0x5555, 0xAAAA)
 
 
@@ -39,7 +39,7 @@ def pattern_outputs(delay=2.0, late=(), wrong=()):
             new = SUPPLY * value
             if new != level:
                 settle = dict(((r, b), d) for r, b, d in late).get((read, bit), delay)
-                changes.append((edge(read + 6) + settle, new))
+                changes.append((edge(read + 5) + settle, new))
                 level = new
         lines.append(f"VQ{bit} q{bit} 0 {pwl(changes)}")
     return lines
@@ -50,7 +50,7 @@ def pattern_case(name, title, expects, **outputs):
     lines = [HEADER.format(title=title, measure="pattern")]
     lines += [f"* expect: {line}" for line in expects]
     lines += ["", CLOCK] + [line for line in pattern_outputs(**outputs) if not line.startswith(f"VQ{drop} ")]
-    lines += [".tran 20p 182n", ".end", ""]
+    lines += [".tran 20p 162n", ".end", ""]
     (HERE / f"{name}.sp").write_text("\n".join(lines))
 
 

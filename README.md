@@ -31,7 +31,7 @@ latched SLEEP ──► power switch: VDD or VRET ──► VDDA (array rail)   
 
 The figures below come from the sign-off run (`signoff run` on
 `signoff/havloop.toml` and `signoff/array.toml`, called by `.ci/run`) of
-commit 905deb8 on a clean clone with nothing beside it. The access and
+commit cbb4ed6 on a clean clone with nothing beside it and an empty HOME. The access and
 retention benches, the whole-macro pattern and the model bench's transistor
 runs simulate the drawn array as extracted by Magic (capacitance only). The
 other benches simulate the schematic: the write, hold, disturb and idle
@@ -42,16 +42,19 @@ own tables (spec/values.csv and table.md) label every run of this kind-models
 configuration "schematic"; the decks of those runs hold the extracted array
 ("array, extracted by Magic" heads their netlist). The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide,
-and [doc/sweeps.md](doc/sweeps.md) the longer runs outside CI.
+and [doc/sweeps.md](doc/sweeps.md) the longer runs outside CI. The read
+access at ss depends on the time step by about 10 ps (2.4547 ns at steps of
+at most 0.1 ns, 2.4627 ns at 0.05 ns, in a trial on one deck), which
+[doc/failures.md](doc/failures.md) records.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
-| Read access, CLK to Q | at most 5 ns | 2.45 ns | ss, -20 C | extracted array | met |
-| Write, WWL rise to S and Q settled | at most 3 ns | 0.278 ns | ss, sample 13 of 40 | schematic | met |
+| Read access, CLK to Q | at most 5 ns | 2.45 ns (2.4546) | ss, -20 C | extracted array | met |
+| Write, WWL rise to S and Q settled | at most 3 ns | 0.289 ns | ss, sample 6 of 40 | schematic | met |
 | Hold noise margin at 0.75 V | at least 90 mV | 253.5 mV | fs, sample 19 of 40 | schematic | met |
 | Cells flipped by a read of the opposite value | 0 | 0 | every corner, 40 samples | schematic | met |
 | Wake-up, release to the first correct read | at most 30 ns | 2.26 ns | ss, -20 C | schematic, critical path | met |
-| Retention current, ff, 85 C, 0.75 V | at most 400 nA | 280.8 nA | ff, all ones stored | extracted array | met |
+| Retention current, ff, 85 C, 0.75 V | at most 400 nA | 281.3 nA | ff, all ones stored | extracted array | met |
 | Supply power, tt, 50 MHz | at most 200 uW | 42.9 uW | tt | schematic, critical path | met |
 | Bits read wrong, whole macro, tt | 0 | 0 | tt | extracted array in the whole macro | met |
 | Bits read wrong, whole macro, every corner | 0 | 0 | tt, ss, ff, sf, fs | extracted array in the whole macro | met |
@@ -65,8 +68,8 @@ and [doc/sweeps.md](doc/sweeps.md) the longer runs outside CI.
 | VDDA below VRET in sleep (project row) | at most 20 mV | 1.25 mV | ff | extracted array | met |
 | VDDA below VRET in sleep, tt (project row, target of a planted fault) | at most 20 mV | 0.039 mV | tt | extracted array | met |
 | Only the addressed row's wordlines active (project row) | 0 | 0 | every corner | schematic, cells as loads | met |
-| Retention current at VDD 1.08 V (project row) | at most 400 nA | 302.1 nA | ff, 85 C | extracted array | met |
-| Retention current over mismatch (project row) | at most 400 nA | 328.5 nA | ff, sample 3 of 5 | extracted array | met |
+| Retention current at VDD 1.08 V (project row) | at most 400 nA | 302.5 nA | ff, 85 C | extracted array | met |
+| Retention current over mismatch (project row) | at most 400 nA | 329.2 nA | ff, sample 3 of 5 | extracted array | met |
 | Hold noise margin at VDD 1.32 V (project row) | at least 90 mV | 241.2 mV | fs, sample 19 of 40 | schematic | met |
 | Receiver current of an unread column, awake (project row) | at most 0.1 uA | 0.0122 uA | ff | schematic | met |
 | Read access at tt, 85 C (project row, target of a planted fault) | at most 5 ns | 1.28 ns | tt, 85 C | extracted array | met |
@@ -79,10 +82,10 @@ cell's read onto its bitline (row array_read, at most 2 ns) at
 that stops one step short, failed DRC (LU.b) as it must.
 
 The macro's run ended in SIGNOFF PASS. Its four planted faults were caught:
-the retention-phase fault (VDDA floating in sleep) failed retention_rail_tt,
-the output latch enabled on the low phase failed read_access_tt (every bit
-missing, 20 ns) and model_access_tt (the model's access rose to about
-10.5 ns), and the March element stepped the wrong way failed bist_bench
+the retention-phase fault (VDDA floating in sleep) failed retention_rail_tt
+(655 mV), the output latch enabled on the low phase failed read_access_tt
+(every bit missing, 20 ns) and model_access_tt (the model's access rose to
+10.46 ns), and the March element stepped the wrong way failed bist_bench
 (two coupling faults escaped). The lock comparison is not applicable in a
 clone with nothing beside it; `signoff lock` in the working checkout passed.
 
@@ -204,48 +207,65 @@ simulation runs (it needs matplotlib, which CI does not install).
 
 Each bench is an ngspice deck under `benches/` unless it is a command. The
 critical-path netlist keeps rows 0 and 15 and column 15 as cells and the
-other cells as estimated loads. CPU times come from the sign-off run above,
+other cells as estimated loads. The times come from the sign-off run above,
 in which up to eight runs shared eight cores, and are each run's time from
 its deck to its log (for the model bench, from its netlist to its log, with
-two ngspice runs side by side). The whole `.ci/run` took 29 minutes 54 s
-(1,794 s) and 209 CPU-minutes of user and system time. The sign-off of the
-macro took 1,700 s of it (1,524 s for the rows and 176 s for the planted
-faults), and the array's own sign-off 52 s.
+two ngspice runs side by side). They add up to 258 minutes, against the
+15,560 CPU-s (259 CPU-minutes) of user and system time that
+`tests/signoff.sh` printed for the macro's sign-off, planted faults included.
+The whole `.ci/run` took 36 minutes 55 s (2,215 s, 264 CPU-minutes); the
+macro's sign-off took 2,090 s of it (1,952 s for the rows and 137 s for the
+planted faults), and the array's own sign-off 73 s.
 
-| Bench | Circuit | Runs in CI | Time a run | Time in CI |
-|---|---|---|---|---|
-| pattern | whole macro with the extracted array, 8 cycles, rows 0, 5, 10 and 15 | 5 | 514 s | 42.8 min |
-| access | extracted array at the top level beside the periphery, data and Q preset, two reads | 10 | 193 s | 32.1 min |
-| disturb | one row and the rule cells through the macro's switch, first read after a release, two full receivers | 200 | 8.5 s | 28.4 min |
-| retention | extracted array, power switch and the line holds, all ones then all zeros | 16 | 76 s | 20.3 min |
-| wake | critical-path netlist, sleep race, sleep, release 0.5 ns before the read | 10 | 104 s | 17.4 min |
-| model | block decks, the model in Icarus, and the extracted array's read access (command) | 5 | 200 s, two runs side by side | 16.7 min |
-| decode | address path, every address written and read, cells as loads | 5 | 177 s | 14.8 min |
-| write | one column with its drivers | 200 | 4.1 s | 13.6 min |
-| power | critical-path netlist, 8 cycles alternating write and read | 1 | 273 s | 4.5 min |
-| hold | one cell on VRET, butterfly at DC | 240 | 0.9 s | 3.7 min |
-| flow | the controller through the stock OpenROAD flow, then OpenSTA at both corners (command) | 1 | 117 s | 1.9 min |
-| idle | four columns with their receivers, unread for 1 ms | 5 | 16 s | 1.3 min |
-| bist | testbench and reset test of the controller in Icarus (command) | 1 | 0.8 s | 0.0 min |
-| planted faults | output latch (access bench at tt, model bench at tt), retention phase, March direction | 4 | 0.8 to 167 s | 7.4 min |
-| array_read | far cell of the extracted array onto its bitline (array configuration) | 3 | 23 s | 1.2 min |
+That machine was slower than the one of the earlier run of 905deb8: the
+benches that did not change since (pattern, disturb, decode, power, hold,
+idle and flow) took 145.2 minutes against 97.4, 1.49 times as long. The
+last column scales each bench by that ratio, so that it compares with the
+earlier table; at that speed the run would be about 173 CPU-minutes and 25
+minutes, against about 204 CPU-minutes (rows and faults) and 29 minutes 54 s
+for 905deb8. The access, wake, retention and write benches and the model
+bench now start their operating points from typed-out guesses
+(`benches/include/*_nodeset.sp`), and none of them fell back to gmin
+stepping in that run.
 
-The rows of the macro's main batch add up to about 197 CPU-minutes, over
-the 150 CPU-minutes set aside for them, and the whole run came within 6 s of
-the 30-minute aim. No bench needs more than the default 30 minutes.
+| Bench | Circuit | Runs in CI | Time a run | Time in CI | At the earlier speed |
+|---|---|---|---|---|---|
+| pattern | whole macro with the extracted array, 8 cycles, rows 0, 5, 10 and 15 | 5 | 684 s | 57.0 min | 38.3 min |
+| disturb | one row and the rule cells through the macro's switch, first read after a release, two full receivers | 200 | 14.5 s | 48.3 min | 32.4 min |
+| access | extracted array at the top level beside the periphery, data and Q preset, two reads | 10 | 208 s | 34.7 min | 23.3 min |
+| decode | address path, every address written and read, cells as loads | 5 | 273 s | 22.8 min | 15.3 min |
+| wake | critical-path netlist, sleep race, sleep, release 0.5 ns before the read | 10 | 133 s | 22.2 min | 14.9 min |
+| retention | extracted array, power switch and the line holds, all ones then all zeros | 16 | 79 s | 21.1 min | 14.2 min |
+| write | one column with its drivers, preset to 0, 1 written over 0 and 0 over 1 | 200 | 4.7 s | 15.6 min | 10.5 min |
+| model | block decks, the model in Icarus, and the extracted array's read access (command) | 5 | 168 s, two runs side by side | 14.0 min | 9.4 min |
+| power | critical-path netlist, 8 cycles alternating write and read | 1 | 395 s | 6.6 min | 4.4 min |
+| hold | one cell on VRET, butterfly at DC | 240 | 1.4 s | 5.7 min | 3.8 min |
+| flow | the controller through the stock OpenROAD flow, then OpenSTA at both corners (command) | 1 | 165 s | 2.7 min | 1.8 min |
+| idle | four columns with their receivers, unread for 1 ms | 5 | 25 s | 2.1 min | 1.4 min |
+| bist | testbench and reset test of the controller in Icarus (command) | 1 | 1.5 s | 0.0 min | 0.0 min |
+| planted faults | output latch (access bench at tt, model bench at tt), retention phase, March direction | 4 | 0.8 to 129 s | 4.9 min | 3.3 min |
+| array_read | far cell of the extracted array onto its bitline (array configuration) | 3 | 29 s | 1.4 min | 0.9 min |
+
+The macro's sign-off takes 259 CPU-minutes on that machine, about 173 at
+the earlier speed, over the 150 CPU-minutes set aside for it, and the whole
+run took 36 minutes 55 s, over the 30-minute aim (about 25 minutes at the
+earlier speed). No bench needs more than the default 30 minutes.
 `tests/measures.sh` feeds every bench's measurement with synthetic waveforms
 of known answer (77 cases, all passing in that run), and `tests/margins.sh`
 feeds the layout-margin measurement with drawn cases (22 cases). The model's
-self-test (80 checks), the tests of the model's access bench (16 cases) and
-of the model bench's measurement (20), of the flow's figures (16), of the
-sweeps' measurements (38) and of the plot reader also ran and passed.
+self-test, the tests of the model's access bench (16 cases) and of the model
+bench's measurement, of the flow's figures (16), of the sweeps' measurements
+(38), of the starting-guess script (14), of the CPU figure (6) and of the
+plot reader also ran and passed.
 
 ## Open items
 
 Everything that is not met is listed in `signoff/pending`, which CI prints.
 Every row of the specification is met and both sign-off runs end in
-SIGNOFF PASS. The one open item is the project's own CPU budget: the main
-batch of CI takes about 197 CPU-minutes against the 150 set aside for it,
-and the whole run fits the 30-minute aim with only seconds to spare. The
-pattern, access and disturb benches take more than half of it. Each planted
-fault already aims at a one-corner row.
+SIGNOFF PASS. The one open item is the project's own CPU budget: the macro's
+sign-off took 259 CPU-minutes in the run of cbb4ed6 (about 173 at the speed
+of the machine of the earlier run) against the 150 set aside for it, and the
+whole run took 36 minutes 55 s (about 25 minutes at that speed) against the
+30-minute aim. The pattern, disturb and access benches take more than half
+of it. The four recorded attempts and what is left to try are in
+[doc/attempts/ci_cpu_budget.md](doc/attempts/ci_cpu_budget.md).

@@ -103,7 +103,7 @@ stated), sf and fs (1.08 V, 85 C), with the retention rail at 0.75 V.
 by Magic, "schematic" that it simulated the hand-written netlists with
 estimated wire loads, and "model" that the figure comes from the timed
 SystemVerilog model. Every figure comes from the sign-off run of commit
-905deb8 (`.ci/run` on a clean clone), unless the table names another run.
+cbb4ed6 (`.ci/run` on a clean clone), unless the table names another run.
 Figures over mismatch are the worst of 40 fixed-seed samples (5 for the
 retention current).
 
@@ -111,7 +111,7 @@ retention current).
 |---|---|---|---|---|---|
 | Read access, CLK to Q | at most 5 ns | 1.28 ns | 2.45 ns | ss, -20 C | extracted |
 | Read access of the model | within 15 % of the transistors | 1.27 ns | 2.43 ns (0.67 % from 2.44 ns) | ss, -20 C | model |
-| Write, write wordline to S and Q settled | at most 3 ns | 0.161 ns | 0.278 ns | ss, -20 C, sample 13 | schematic |
+| Write, write wordline to S and Q settled | at most 3 ns | 0.162 ns | 0.289 ns | ss, -20 C, sample 6 | schematic |
 | Wake-up, release to the first correct read | at most 30 ns | 1.36 ns | 2.26 ns | ss, -20 C | schematic, critical path |
 | Hold margin on the 0.75 V rail | at least 90 mV | 286.3 mV | 253.5 mV | fs, 85 C, sample 19 | schematic |
 | Hold margin on 0.75 V with VDD at 1.32 V | at least 90 mV | | 241.2 mV | fs, 85 C, sample 19 | schematic |
@@ -119,9 +119,9 @@ retention current).
 | Storage node to its trip point, first read of 1 after a wake | | | 265.0 mV | every corner, 40 samples each | schematic |
 | Storage node to its trip point, read gate on against RBL at VDD | | | 234.0 mV | every corner, 40 samples each | schematic |
 | Supply power, alternating write and read at 50 MHz | at most 200 uW | 42.9 uW | | tt | schematic, critical path |
-| Retention current from VRET | at most 400 nA | 35.1 nA (plot run) | 280.8 nA | ff, 85 C | extracted |
-| Retention current with VDD at 1.08 V | at most 400 nA | | 302.1 nA | ff, 85 C | extracted |
-| Retention current over mismatch | at most 400 nA | | 328.5 nA | ff, 85 C, sample 3 of 5 | extracted |
+| Retention current from VRET | at most 400 nA | 35.1 nA (plot run) | 281.3 nA | ff, 85 C | extracted |
+| Retention current with VDD at 1.08 V | at most 400 nA | | 302.5 nA | ff, 85 C | extracted |
+| Retention current over mismatch | at most 400 nA | | 329.2 nA | ff, 85 C, sample 3 of 5 | extracted |
 | VDDA below VRET in sleep | at most 20 mV | 0.039 mV | 1.25 mV | ff, 85 C | extracted |
 | Receiver current of an unread column, awake | at most 0.1 uA | 0.00017 uA | 0.0122 uA | ff, 85 C | schematic |
 | Bits read wrong, whole macro, 8 accesses | 0 | 0 | 0 | every corner | extracted array in the whole macro |
@@ -131,6 +131,11 @@ The typical retention current marked "plot run" comes from the runs of
 `make plots` on commit 03e6591. Typical figures over mismatch are the worst
 of the 40 samples at tt. The access rows hold at -20 C and 85 C at every
 corner, and the fastest read of the sign-off run is 0.79 ns at ff, -20 C.
+The access figure at ss depends on the simulator's time step: on one deck at
+ss, -20 C it read 2.4547 ns with steps of at most 0.1 ns, as the bench runs,
+and 2.4627 ns with steps of at most 0.05 ns, so take it as good to about
+10 ps. The model bench's transistor reference runs at 0.2 ns steps and reads
+2.442 ns at that corner.
 
 ![Read access against corner and temperature](access_corners.png)
 

@@ -207,7 +207,7 @@ next has no crossing to time. Every run was voided although it printed its
 figures. The configuration now lists it, and the figures of that sweep were
 read from the run logs.
 
-## Operating points with .ic lines fell back to gmin stepping (access, wake, retention, write and model benches)
+## Operating points with .ic lines fell back to gmin stepping (access, wake, retention, write, disturb and model benches)
 
 The first Newton solve of these operating points stopped on a singular
 matrix at an internal node of a PSP transistor, or did not converge, and
@@ -224,7 +224,11 @@ run fell to 202 s with the same figures to 1 fs, and wake at ss, -20 C read
 the two operating points agree to 3 uV, and the difference comes from the
 transient's averaged current. The stored data are still fixed by .ic lines:
 guessing them with .nodeset lines instead lost row 0's zeros to gmin
-stepping in a trial, so it was not kept.
+stepping in a trial, so it was not kept. The disturb bench had guesses for
+the switch and the control only, and in the sign-off run of cbb4ed6 86 of
+its 200 runs (all 40 at ss) still fell back to gmin stepping, at about 19
+against 12 s a run at ss; with guesses for every free node, none of the 40
+runs at ss did, and the trip-point margins moved by less than 1 mV.
 
 ## Read access depends on the time step (access bench, ss)
 
