@@ -207,12 +207,12 @@ scratch decks built from the landed blocks.
        the line holds, access on two reads with preset data, KLU and trimmed
        transients in the long benches, and faults aimed at one-corner rows.
      - bench table of the README, .ci/run time and the CPU line of
-       tests/signoff.sh. Open: in the run of cbb4ed6 the macro's sign-off
-       took 259 CPU-minutes and .ci/run 36 minutes 55 s, on a machine that
-       ran the unchanged benches 1.49 times slower than the one of the run
-       of 905deb8 (about 173 CPU-minutes and 25 minutes at that speed),
+       tests/signoff.sh. Open: in the run of 1ca8aba the macro's sign-off
+       took 227 CPU-minutes and .ci/run 32 minutes 31 s, on a machine that
+       ran the unchanged benches 1.45 times slower than the one of the run
+       of 905deb8 (about 155 CPU-minutes and 22 minutes at that speed),
        against 150 CPU-minutes and 30 minutes (pending row ci_cpu_budget,
-       four attempts recorded).
+       five attempts recorded).
    * - 16
      - A must-fail case of the measurement tests passed on any error line.
      - minor
@@ -272,7 +272,7 @@ Review of the plan for the drawn array
        read_access_tt, model_access_tt), and the model bench runs the
        extracted array beside its block decks.
      - bench table of the README, .ci/run time. Open, as for 15: the run
-       of cbb4ed6 took 36 minutes 55 s on a slower machine (about 25
+       of 1ca8aba took 32 minutes 31 s on a slower machine (about 22
        minutes at the speed of the run of 905deb8, which took 29 minutes
        54 s).
    * - 21
@@ -371,8 +371,8 @@ Review of the CPU budget
        frontend, column and access decks used gmin stepping in the run of
        cbb4ed6 (the model bench's 3-second write deck still does). The
        disturb bench, whose hand-typed guesses covered the switch and the
-       control only, still did in 86 of its 200 runs there, and now takes
-       typed-out guesses as well.
+       control only, still did in 86 of its 200 runs there; with typed-out
+       guesses none of them did in the run of 1ca8aba. Closed.
    * - 28
      - Longer time steps would understate read access: at ss and -20 C it
        read 2.4394 ns with steps of at most 1 ns against 2.4547 ns at 0.1 ns

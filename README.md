@@ -31,7 +31,7 @@ latched SLEEP ──► power switch: VDD or VRET ──► VDDA (array rail)   
 
 The figures below come from the sign-off run (`signoff run` on
 `signoff/havloop.toml` and `signoff/array.toml`, called by `.ci/run`) of
-commit cbb4ed6 on a clean clone with nothing beside it and an empty HOME. The access and
+commit 1ca8aba on a clean clone with nothing beside it and an empty HOME. The access and
 retention benches, the whole-macro pattern and the model bench's transistor
 runs simulate the drawn array as extracted by Magic (capacitance only). The
 other benches simulate the schematic: the write, hold, disturb and idle
@@ -210,45 +210,47 @@ critical-path netlist keeps rows 0 and 15 and column 15 as cells and the
 other cells as estimated loads. The times come from the sign-off run above,
 in which up to eight runs shared eight cores, and are each run's time from
 its deck to its log (for the model bench, from its netlist to its log, with
-two ngspice runs side by side). They add up to 258 minutes, against the
-15,560 CPU-s (259 CPU-minutes) of user and system time that
+two ngspice runs side by side). They add up to 225 minutes, against the
+13,621 CPU-s (227 CPU-minutes) of user and system time that
 `tests/signoff.sh` printed for the macro's sign-off, planted faults included.
-The whole `.ci/run` took 36 minutes 55 s (2,215 s, 264 CPU-minutes); the
-macro's sign-off took 2,090 s of it (1,952 s for the rows and 137 s for the
-planted faults), and the array's own sign-off 73 s.
+The whole `.ci/run` took 32 minutes 31 s (1,948 s in its own count, 231
+CPU-minutes); the macro's sign-off took 1,847 s of it (1,694 s for the rows
+and 152 s for the planted faults), and the array's own sign-off about 70 s.
 
 That machine was slower than the one of the earlier run of 905deb8: the
-benches that did not change since (pattern, disturb, decode, power, hold,
-idle and flow) took 145.2 minutes against 97.4, 1.49 times as long. The
-last column scales each bench by that ratio, so that it compares with the
-earlier table; at that speed the run would be about 173 CPU-minutes and 25
-minutes, against about 204 CPU-minutes (rows and faults) and 29 minutes 54 s
-for 905deb8. The access, wake, retention and write benches and the model
-bench now start their operating points from typed-out guesses
-(`benches/include/*_nodeset.sp`), and none of them fell back to gmin
-stepping in that run.
+benches that did not change since (decode, power, hold, idle and flow) took
+38.1 minutes against 26.2, 1.45 times as long; in the run of cbb4ed6 an
+hour earlier the same five took 1.52 times as long. The last column
+scales each bench by 1.45, so that it compares with the earlier table; at
+that speed the sign-off would be about 155 CPU-minutes (151 for the rows
+alone) and the whole run about 22 minutes, against about 204 CPU-minutes and
+29 minutes 54 s for 905deb8. The access, wake, retention, write and disturb
+benches and the model bench's long decks now start their operating points
+from typed-out guesses (`benches/include/*_nodeset.sp`), and none of their
+runs fell back to gmin stepping in that run (the model bench's 3-second write
+deck and the idle bench still do).
 
 | Bench | Circuit | Runs in CI | Time a run | Time in CI | At the earlier speed |
 |---|---|---|---|---|---|
-| pattern | whole macro with the extracted array, 8 cycles, rows 0, 5, 10 and 15 | 5 | 684 s | 57.0 min | 38.3 min |
-| disturb | one row and the rule cells through the macro's switch, first read after a release, two full receivers | 200 | 14.5 s | 48.3 min | 32.4 min |
-| access | extracted array at the top level beside the periphery, data and Q preset, two reads | 10 | 208 s | 34.7 min | 23.3 min |
-| decode | address path, every address written and read, cells as loads | 5 | 273 s | 22.8 min | 15.3 min |
-| wake | critical-path netlist, sleep race, sleep, release 0.5 ns before the read | 10 | 133 s | 22.2 min | 14.9 min |
-| retention | extracted array, power switch and the line holds, all ones then all zeros | 16 | 79 s | 21.1 min | 14.2 min |
-| write | one column with its drivers, preset to 0, 1 written over 0 and 0 over 1 | 200 | 4.7 s | 15.6 min | 10.5 min |
-| model | block decks, the model in Icarus, and the extracted array's read access (command) | 5 | 168 s, two runs side by side | 14.0 min | 9.4 min |
-| power | critical-path netlist, 8 cycles alternating write and read | 1 | 395 s | 6.6 min | 4.4 min |
-| hold | one cell on VRET, butterfly at DC | 240 | 1.4 s | 5.7 min | 3.8 min |
-| flow | the controller through the stock OpenROAD flow, then OpenSTA at both corners (command) | 1 | 165 s | 2.7 min | 1.8 min |
-| idle | four columns with their receivers, unread for 1 ms | 5 | 25 s | 2.1 min | 1.4 min |
-| bist | testbench and reset test of the controller in Icarus (command) | 1 | 1.5 s | 0.0 min | 0.0 min |
-| planted faults | output latch (access bench at tt, model bench at tt), retention phase, March direction | 4 | 0.8 to 129 s | 4.9 min | 3.3 min |
-| array_read | far cell of the extracted array onto its bitline (array configuration) | 3 | 29 s | 1.4 min | 0.9 min |
+| pattern | whole macro with the extracted array, 8 cycles, rows 0, 5, 10 and 15, the first write from the flip-flops' reset | 5 | 621 s | 51.7 min | 35.6 min |
+| disturb | one row and the rule cells through the macro's switch, first read after a release, two full receivers | 200 | 9.0 s | 30.1 min | 20.7 min |
+| access | extracted array at the top level beside the periphery, data and Q preset, two reads | 10 | 175 s | 29.2 min | 20.1 min |
+| decode | address path, every address written and read, cells as loads | 5 | 289 s | 24.1 min | 16.6 min |
+| wake | critical-path netlist, sleep race, sleep, release 0.5 ns before the read | 10 | 138 s | 22.9 min | 15.7 min |
+| retention | extracted array, power switch and the line holds, all ones then all zeros | 16 | 83 s | 22.0 min | 15.1 min |
+| model | block decks, the model in Icarus, and the extracted array's read access (command) | 5 | 157 s, two runs side by side | 13.1 min | 9.0 min |
+| write | one column with its drivers, preset to 0, 1 written over 0 and 0 over 1 | 200 | 3.7 s | 12.4 min | 8.5 min |
+| power | critical-path netlist, 8 cycles alternating write and read | 1 | 328 s | 5.5 min | 3.8 min |
+| hold | one cell on VRET, butterfly at DC | 240 | 1.1 s | 4.2 min | 2.9 min |
+| flow | the controller through the stock OpenROAD flow, then OpenSTA at both corners (command) | 1 | 138 s | 2.3 min | 1.6 min |
+| idle | four columns with their receivers, unread for 1 ms | 5 | 24 s | 2.0 min | 1.4 min |
+| bist | testbench and reset test of the controller in Icarus (command) | 1 | 1.0 s | 0.0 min | 0.0 min |
+| planted faults | output latch (access bench at tt, model bench at tt), retention phase, March direction | 4 | 1.0 to 143 s | 5.6 min | 3.9 min |
+| array_read | far cell of the extracted array onto its bitline (array configuration) | 3 | 27 s | 1.3 min | 0.9 min |
 
-The macro's sign-off takes 259 CPU-minutes on that machine, about 173 at
+The macro's sign-off takes 227 CPU-minutes on that machine, about 155 at
 the earlier speed, over the 150 CPU-minutes set aside for it, and the whole
-run took 36 minutes 55 s, over the 30-minute aim (about 25 minutes at the
+run took 32 minutes 31 s, over the 30-minute aim (about 22 minutes at the
 earlier speed). No bench needs more than the default 30 minutes.
 `tests/measures.sh` feeds every bench's measurement with synthetic waveforms
 of known answer (77 cases, all passing in that run), and `tests/margins.sh`
@@ -263,9 +265,9 @@ plot reader also ran and passed.
 Everything that is not met is listed in `signoff/pending`, which CI prints.
 Every row of the specification is met and both sign-off runs end in
 SIGNOFF PASS. The one open item is the project's own CPU budget: the macro's
-sign-off took 259 CPU-minutes in the run of cbb4ed6 (about 173 at the speed
-of the machine of the earlier run) against the 150 set aside for it, and the
-whole run took 36 minutes 55 s (about 25 minutes at that speed) against the
-30-minute aim. The pattern, disturb and access benches take more than half
-of it. The four recorded attempts and what is left to try are in
-[doc/attempts/ci_cpu_budget.md](doc/attempts/ci_cpu_budget.md).
+sign-off took 227 CPU-minutes in the run of 1ca8aba (about 155 at the speed
+of the machine of the earlier run, 151 for the rows alone) against the 150
+set aside for it, and the whole run took 32 minutes 31 s (about 22 minutes
+at that speed) against the 30-minute aim. The pattern, disturb and access
+benches take more than half of it. The five recorded attempts and what is
+left to try are in [doc/attempts/ci_cpu_budget.md](doc/attempts/ci_cpu_budget.md).

@@ -103,7 +103,7 @@ stated), sf and fs (1.08 V, 85 C), with the retention rail at 0.75 V.
 by Magic, "schematic" that it simulated the hand-written netlists with
 estimated wire loads, and "model" that the figure comes from the timed
 SystemVerilog model. Every figure comes from the sign-off run of commit
-cbb4ed6 (`.ci/run` on a clean clone), unless the table names another run.
+1ca8aba (`.ci/run` on a clean clone), unless the table names another run.
 Figures over mismatch are the worst of 40 fixed-seed samples (5 for the
 retention current).
 
@@ -116,7 +116,7 @@ retention current).
 | Hold margin on the 0.75 V rail | at least 90 mV | 286.3 mV | 253.5 mV | fs, 85 C, sample 19 | schematic |
 | Hold margin on 0.75 V with VDD at 1.32 V | at least 90 mV | | 241.2 mV | fs, 85 C, sample 19 | schematic |
 | Cells flipped by a read | 0 | 0 | 0 | every corner | schematic |
-| Storage node to its trip point, first read of 1 after a wake | | | 265.0 mV | every corner, 40 samples each | schematic |
+| Storage node to its trip point, first read of 1 after a wake | | | 264.8 mV | every corner, 40 samples each | schematic |
 | Storage node to its trip point, read gate on against RBL at VDD | | | 234.0 mV | every corner, 40 samples each | schematic |
 | Supply power, alternating write and read at 50 MHz | at most 200 uW | 42.9 uW | | tt | schematic, critical path |
 | Retention current from VRET | at most 400 nA | 35.1 nA (plot run) | 281.3 nA | ff, 85 C | extracted |

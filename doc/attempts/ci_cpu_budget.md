@@ -2,12 +2,14 @@
 
 The plan sets aside 150 CPU-minutes for the rows of the macro's sign-off, so
 that one `.ci/run` fits 30 minutes on 8 cores with the model, the controller
-and the planted faults in it. The best figure is the run of cbb4ed6: 259
-CPU-minutes of user and system time on a machine that ran the unchanged
-benches 1.49 times slower than the machine of the run of 905deb8, which is
-about 173 CPU-minutes at that machine's speed (about 204 before, rows and
-faults). That `.ci/run` took 36 minutes 55 s, or about 25 minutes at the
-earlier speed.
+and the planted faults in it. The best figure is the run of 1ca8aba: 227
+CPU-minutes of user and system time for the macro's sign-off, planted faults
+included, and 32 minutes 31 s for the whole `.ci/run`, on a machine that ran
+the unchanged benches (decode, power, hold, idle, flow) 1.45 times slower
+than the machine of the run of 905deb8. At that machine's speed this is
+about 155 CPU-minutes (151 for the rows alone) and 22 minutes, against about
+204 CPU-minutes and 29 minutes 54 s for 905deb8. The budget is still missed
+on the machine where it was measured.
 
 ## Attempt 1: lighter benches (commit 3c361e9)
 
@@ -69,22 +71,41 @@ hold, idle, flow) took 145.2 CPU-minutes against 97.4 in the run of 905deb8,
 took 27 % (access), 14 % (wake), 30 % (retention), 23 % (write) and 44 %
 (model) less than before at the same scale, and the faults 55 % less.
 
+## Attempt 5: the disturb bench's guesses and the pattern's first cycle (commit 1ca8aba)
+
+The disturb bench, whose hand-typed guesses covered the switch and the
+control only, still fell back to gmin stepping in 86 of its 200 runs of
+cbb4ed6 (all 40 at ss, at about 19 against 12 s a run); it now includes
+typed-out guesses for every free node as well. The pattern bench spent its
+first cycle reading row 0 unwritten after power-up; its first write now
+comes from the flip-flops' reset state (WE from an inverted output) at the
+first edge, and the run ends at 162 in place of 182 ns. At tt the pattern
+run took 503 against 540 s, with the same settling (1.2867 ns), and at ss
+no run fell back to gmin stepping and the settling stayed 2.472 ns.
+
+The sign-off run of 1ca8aba (`.ci/run` on a clean clone, empty HOME) took
+1,847 s and 13,621 CPU-s (227 CPU-minutes), and the whole `.ci/run` 32 min
+31 s, every row met and every fault caught, with the same figures as the
+run of cbb4ed6 except the disturb margin of the first read after a wake
+(264.8 against 265.0 mV). Scaled by the unchanged benches (1.45), the
+disturb bench fell from 28.4 to 20.7 and the pattern from 42.8 to 35.6
+CPU-minutes against 905deb8. Runs on that machine vary by about a tenth:
+the same unchanged benches took 1.52 times the earlier time in the run of
+cbb4ed6.
+
 ## Analysis
 
 The rows fix the count of runs (10 access runs, 200 disturb and write runs,
-16 retention runs, 5 whole-macro patterns). The whole-macro pattern takes a
-fifth of the budget because each of its 8 cycles simulates about 4,000
-transistors with the extracted array (profiled at tt with ngspice's `rusage
-all`): 10,853 Newton iterations at about 37 ms
-of device evaluation and 15 ms of matrix factoring each, on 13,635
-equations. A disturb run and a write run, profiled alone at tt, spent 32
-and 39 % of their time reading
-the kit's model files and expanding the subcircuits of their mismatch
-models, which no deck of the project controls. What is left without
-weakening a check: 86 of the 200 disturb runs (all 40 at ss) still fall back
-to gmin stepping in the trip-point sweep and the transient's operating point,
-which costs about 7 of their 48 CPU-minutes on the slower machine, and the
-pattern bench's first cycle, which reads the unwritten row 0 after power-up
-and could carry the first write instead (about a tenth of the pattern). Both
-together do not bring the sign-off to 150 CPU-minutes; below that would need
-fewer runs than the rows ask for or a cheaper whole-macro pattern.
+16 retention runs, 5 whole-macro patterns). The whole-macro pattern takes
+more than a fifth of the budget because each of its 8 cycles simulates about
+4,000 transistors with the extracted array (profiled at tt with ngspice's
+`rusage all`): 10,853 Newton iterations at about 37 ms of device evaluation
+and 15 ms of matrix factoring each, on 13,635 equations, in the run of 182
+ns. A disturb run and a write run, profiled alone at tt, spent 32 and 39 %
+of their time reading the kit's model files and expanding the subcircuits of
+their mismatch models, and a retention run reads its deck twice (31 of its
+73 s), once for each stored value; no deck of the project controls that
+reading. Every long deck now starts from guesses, and longer time steps
+understate the access time. Below 150 CPU-minutes on the machine of these
+runs would need about a third less, which only fewer runs than the rows ask
+for or a cheaper whole-macro pattern would give.
