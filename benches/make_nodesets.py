@@ -87,13 +87,21 @@ def guesses(nodes, fixed, skip, vdd, vret):
     return kept
 
 
-def supply(texts, name):
-    """The value of .param NAME in the first of the texts that sets it."""
+def search(pattern, texts):
+    """The first group of the first line that matches pattern, in the first text that has one."""
     for text in texts:
-        match = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
         if match:
-            return float(match.group(1))
-    raise TableError(f"the run's deck sets no .param {name}")
+            return match.group(1)
+    return None
+
+
+def supply(texts, name):
+    """The value of .param NAME in the deck or the files that it includes."""
+    value = search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", texts)
+    if value is None:
+        raise TableError(f"the run's deck sets no .param {name}")
+    return float(value)
 
 
 def deck_texts(deck):
@@ -128,9 +136,8 @@ def main(argv):
     if not kept:
         print("make_nodesets: no node left to guess", file=sys.stderr)
         return 1
-    first = next((found for found in (re.search(r"^\* run at (.*)$", text, re.MULTILINE) for text in texts) if found), None)
-    temp = next((found for found in (re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE) for text in texts) if found), None)
-    where = first.group(1) if first else f"{vdd:g} V, {temp.group(1) if temp else 'an unnamed temperature'} C"
+    temp = search(r"^\.temp\s+(\S+)", texts) or "an unnamed"
+    where = search(r"^\* run at (.*)$", texts) or f"{vdd:g} V, {temp} C"
     header = [
         f"* Starting guesses for the operating point of the {args.name.replace('_', ' ')} deck",
         "* Typed out by benches/make_nodesets.py from the operating point of its run at",

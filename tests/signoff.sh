@@ -20,7 +20,6 @@ for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
   echo "signoff: running $config"
   start=$(date +%s)
-  mkdir -p build
   # CPU time of the sign-off and every simulation that it waited for, planted faults included
   cpu_seconds; cpu_before=$CPU
   signoff run "$config" -j "$(nproc)" 2>&1 | tee "build/$(basename "$config" .toml).signoff.log"

@@ -214,9 +214,11 @@ matrix at an internal node of a PSP transistor, or did not converge, and
 ngspice went on to dynamic gmin stepping. With the .ic lines of the preset
 data, gmin stepping took more than half of each run: 246 of 385 s in an
 access run at tt, 85 C, and up to 190 s of a retention run with mismatch,
-where the plain `op` of the same circuit took 11 s. Cause: from a start at
-0 V the periphery's latches, the switch and the flip-flops leave the matrix
-near singular. Fix: each of these decks includes starting guesses for every
+where the plain `op` of the same circuit took 11 s. Cause: started from
+0 V, the latches, the switch and the flip-flops leave the first Newton solve
+singular; in trials on the access deck, guesses for the periphery alone or
+for the flip-flops alone still fell back, and only both together did not.
+Fix: each of these decks includes starting guesses for every
 node that its .ic lines leave free, typed out by benches/make_nodesets.py
 from the operating point of its typical run (`make nodesets`). The access
 run fell to 202 s with the same figures to 1 fs, and wake at ss, -20 C read
