@@ -268,6 +268,8 @@ SIGNOFF PASS. The one open item is the project's own CPU budget: the macro's
 sign-off took 227 CPU-minutes in the run of 1ca8aba (about 155 at the speed
 of the machine of the earlier run, 151 for the rows alone) against the 150
 set aside for it, and the whole run took 32 minutes 31 s (about 22 minutes
-at that speed) against the 30-minute aim. The pattern, disturb and access
+at that speed) against the 30-minute aim. A last run of 6d47a9d, with the
+same decks, took 34 minutes 59 s and 245 CPU-minutes with the same figures,
+so single runs on that machine differ by up to a quarter. The pattern, disturb and access
 benches take more than half of it. The five recorded attempts and what is
 left to try are in [doc/attempts/ci_cpu_budget.md](doc/attempts/ci_cpu_budget.md).

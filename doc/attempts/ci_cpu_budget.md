@@ -93,6 +93,13 @@ CPU-minutes against 905deb8. Runs on that machine vary by about a tenth:
 the same unchanged benches took 1.52 times the earlier time in the run of
 cbb4ed6.
 
+A last `.ci/run` on a clean clone of 6d47a9d (a tidier starting-guess
+script, the same decks) took 34 min 59 s, and the macro's sign-off 1,986 s
+and 14,724 CPU-s (245 CPU-minutes), with the same table of figures. The
+same decks ran up to a quarter slower than in the run of 1ca8aba (disturb
+38.0 against 30.1 CPU-minutes), so a single run's figure on this machine
+moves by that much.
+
 ## Analysis
 
 The rows fix the count of runs (10 access runs, 200 disturb and write runs,
