@@ -113,10 +113,11 @@ def assemble(name, work, netlist, header):
     includes = [header, netlist, f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     if name in ("frontend", "access"):
         includes.append(ROOT / "circuits" / "havloop_periphery.sp")
-    # the access deck's data, and the starting guesses of the long decks' operating points
+    # the access bench's data, starting guesses and circuit, and the starting
+    # guesses of the other long decks' operating points
     if name == "access":
         body = "".join((ROOT / "benches" / "include" / f"access_{part}.sp").read_text()
-                       for part in ("preset", "nodeset")) + body
+                       for part in ("preset", "nodeset", "circuit")) + body
     elif name in ("frontend", "column"):
         body = (ROOT / "benches" / "include" / f"model_{name}_nodeset.sp").read_text() + body
 
