@@ -6,7 +6,7 @@ CORNER ?= tt
 
 .PHONY: all netlists cases check-generated pattern bench test signoff crossings clean layout layout-plots margins margins-test \
 	model-test bist bist-lint flow flow-test montecarlo fullpattern plots retention-floor input-timing sweep-test \
-	nodesets nodesets-test cpu-test
+	nodesets nodesets-test cpu-test line-loads line-loads-test standby
 
 all: netlists cases
 
@@ -23,17 +23,23 @@ cases:
 	$(PYTHON) tests/cases/make_model_cases.py
 	$(PYTHON) benches/make_fullpattern.py
 	$(PYTHON) tests/cases/sweep_make_cases.py
+	$(PYTHON) tests/cases/make_line_load_cases.py
+
+# wiring capacitance of the array lines for the critical-path netlist, from the drawn array
+line-loads: layout
+	signoff extract signoff/array.toml array
+	$(PYTHON) layout/line_loads.py
 
 # the committed netlists and cases must be what the generators write
-check-generated: netlists cases
+check-generated: line-loads netlists cases
 	@changed=$$(git status --porcelain -- circuits/ benches/include/ benches/fullpattern.sp benches/measure/fullpattern.ctl benches/model/column.sp benches/model/write.sp tests/cases/); \
 	if [ -n "$$changed" ]; then echo "generated files differ from the committed ones:"; echo "$$changed"; exit 1; fi
 
 # one bench at one corner, for example: make bench BENCH=access CORNER=ss
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pattern:
+pattern: layout
 	signoff sim $(CONFIG) pattern --corner $(CORNER)
 
 # starting guesses of the operating points of the access, wake, retention,
@@ -63,32 +69,39 @@ nodesets-test:
 cpu-test:
 	tests/cpu_seconds_test.sh
 
+# tests of the line-load measurement on small netlists
+line-loads-test:
+	$(PYTHON) tests/line_loads_test.py
+
 # the whole sign-off, as CI runs it
 signoff: check-generated layout
 	tests/signoff.sh
 
 test: check-generated layout
 	tests/measures.sh
-	$(MAKE) model-test flow-test sweep-test nodesets-test cpu-test
+	$(MAKE) model-test flow-test sweep-test nodesets-test cpu-test line-loads-test
 	$(MAKE) margins-test margins
 	tests/signoff.sh
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI
-crossings:
+crossings: layout
 	signoff/crossings/run.sh
 
-# layout margins of the drawn array
+# layout margins of every drawn block
 margins:
-	$${PYTHON_EXE:-python3} layout/margins.py build/layout/array.gds --top array
+	@for block in $(LAYOUTS); do echo "margins of $$block"; \
+	  $${PYTHON_EXE:-python3} layout/margins.py build/layout/$$block.gds --top $$block || exit 1; done
 
 # tests of the layout margin measurement on drawn cases
 margins-test:
 	$${PYTHON_EXE:-python3} tests/cases/make_layout_cases.py
 	tests/margins.sh
 
-# draw the cell array into build/layout/array.gds
+# draw every block into build/layout/BLOCK.gds
+LAYOUTS := array input_latch
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/array.tcl < /dev/null
+	@for block in $(LAYOUTS); do echo "layout: $$block"; $(MAGIC) layout/$$block.tcl < /dev/null || exit 1; done
 
 # pictures of the array and of one pair of cells
 layout-plots: layout
@@ -121,14 +134,20 @@ flow-test:
 
 # 1,000 fixed-seed samples of hold, write and disturb at their worst corners, outside CI
 JOBS ?= $(shell nproc)
-montecarlo:
+montecarlo: layout
 	signoff sim $(CONFIG) hold --corner fs --samples 1000 -j $(JOBS) --out build/sweeps/montecarlo-hold
 	signoff sim $(CONFIG) write --corner ss --samples 1000 -j $(JOBS) --out build/sweeps/montecarlo-write
 	signoff sim $(CONFIG) disturb --corner fs --samples 1000 -j $(JOBS) --out build/sweeps/montecarlo-disturb
 
 # every word written and read back on the whole macro at every corner, outside CI
-fullpattern:
+fullpattern: layout
 	signoff sim benches/sweeps.toml fullpattern -j $(JOBS) --out build/sweeps/fullpattern
+
+# standby and sleep currents of the whole macro at every corner, for the datasheet, outside CI
+STANDBY_CORNERS := tt ss ff sf fs
+standby: layout
+	for corner in $(STANDBY_CORNERS); do \
+	  signoff sim $(CONFIG) standby --corner $$corner --out build/sweeps/standby-$$corner || exit 1; done
 
 # datasheet plots from simulation runs, outside CI
 VALUES ?= build/signoff/havloop/spec/values.csv
@@ -136,11 +155,11 @@ plots:
 	$(PYTHON) doc/plots/make_plots.py $(VALUES)
 
 # lowest retention rail at which every cell keeps its data, outside CI
-retention-floor:
+retention-floor: layout
 	sweeps/retention_floor.sh
 
 # setup and hold of the inputs, outside CI
-input-timing:
+input-timing: layout
 	sweeps/input_timing.sh
 
 # tests of the sweeps' measurements

@@ -71,6 +71,7 @@ m2_far              m2_far              -      metal2_wide_space_um=0.25 metal2_
 m2_both_near_first  m2_both_near_first  -      metal2_wide_space_um=0.23
 m2_both_far_first   m2_both_far_first   -      metal2_wide_space_um=0.23
 named_top           tie_near            tie_near tie_distance_um=15
+leaf_column         leaf_column         -      tie_distance_um=8.035 metal1_wide_space_um=absent
 missing             missing             -      fail
 garbled             garbled             -      fail
 truncated           truncated           -      fail

@@ -99,6 +99,20 @@ tie(layout, top, 0, 0, contact=False)
 draw(layout, top, ACTIV, 3, 0, 5, 1)
 write(layout, "tie_none")
 
+# A leaf of the column pitch, drawn in a child cell: the tie under its top
+# rail, the farthest N+ corner at its lower left (8.035 um from the tie), and
+# a PMOS area and an n-well tap in an n-well band between, which do not count.
+layout, top = new_case("leaf_column")
+leaf = layout.create_cell("leaf")
+tie(layout, leaf, 1.25, 8)
+draw(layout, leaf, ACTIV, 0.5, 0, 1.5, 0.5)
+draw(layout, leaf, NWELL, 0, 3, 3.5, 6)
+draw(layout, leaf, ACTIV, 0.5, 3.5, 1.5, 4.5)
+draw(layout, leaf, PSD, 0.4, 3.4, 1.6, 4.6)
+draw(layout, leaf, ACTIV, 2.5, 3.5, 3.0, 4.5)
+top.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(db.DVector(40, 0))))
+write(layout, "leaf_column")
+
 # wide Metal1 and Metal2
 for name, layer, width, near, far, decoy in [
         ("m1", METAL1, 0.5, 0.21, 0.23, metal_decoys(0.18, 0.3, 0.19)),
