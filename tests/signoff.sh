@@ -6,37 +6,78 @@ cd "$(dirname "$0")/.."
 echo "signoff: open items (signoff/pending)"
 sed 's/^/  /' signoff/pending
 
-# CPU seconds of this shell's waited-for children, from bash's times, which
-# must run in this shell and not in a subshell
 source tests/cpu_seconds.sh
-cpu_seconds() {
-  times > build/times.txt
-  CPU=$(cpu_seconds_of build/times.txt) || CPU=
+mkdir -p build/signoff-runs
+runs=build/signoff-runs
+
+# The macro's configuration runs beside the drawn blocks' configurations, which
+# run one after another, and the two share the machine's cores.
+cores=$(nproc)
+side=$(( cores >= 4 ? 2 : 1 ))
+main=$(( cores - side > 0 ? cores - side : 1 ))
+main_config=signoff/havloop.toml
+others=()
+for config in signoff/*.toml; do
+  case "$config" in *.limits.toml|"$main_config") continue ;; esac
+  others+=("$config")
+done
+
+# Run one configuration, keep its log, exit code, wall time and the CPU time
+# of every simulation that it waited for, planted faults included. times must
+# run in the shell that waited, so each run has a subshell of its own.
+run_config() {
+  local config=$1 jobs=$2 name
+  name=$(basename "$config" .toml)
+  (
+    start=$(date +%s)
+    signoff run "$config" -j "$jobs" > "$runs/$name.log" 2>&1
+    echo $? > "$runs/$name.exit"
+    echo $(( $(date +%s) - start )) > "$runs/$name.seconds"
+    times > "$runs/$name.times"
+  )
 }
 
-mkdir -p build
-status=0
-for config in signoff/*.toml; do
-  case "$config" in *.limits.toml) continue ;; esac
-  echo "signoff: running $config"
-  start=$(date +%s)
-  # CPU time of the sign-off and every simulation that it waited for, planted faults included
-  cpu_seconds; cpu_before=$CPU
-  signoff run "$config" -j "$(nproc)" 2>&1 | tee "build/$(basename "$config" .toml).signoff.log"
-  result=${PIPESTATUS[0]}
-  cpu_seconds
-  if [ -n "$CPU" ] && [ -n "$cpu_before" ]; then
-    cpu=$(( CPU - cpu_before ))
+# Report one finished configuration and return 1 unless it signed off.
+report() {
+  local config=$1 name cpu used last result
+  name=$(basename "$config" .toml)
+  echo "signoff: $config"
+  sed 's/^/  /' "$runs/$name.log"
+  result=$(cat "$runs/$name.exit" 2> /dev/null || echo missing)
+  if cpu=$(cpu_seconds_of "$runs/$name.times"); then
     used="$cpu CPU-s ($(( (cpu + 30) / 60 )) CPU-minutes of user and system time)"
   else
     used="an unread CPU time"
   fi
-  echo "signoff: $config took $(( $(date +%s) - start )) s and $used, exit $result"
-  last=$(tail -n 1 "build/$(basename "$config" .toml).signoff.log")
+  echo "signoff: $config took $(cat "$runs/$name.seconds" 2> /dev/null || echo an unknown number of) s and $used, exit $result"
+  last=$(tail -n 1 "$runs/$name.log")
   case "$last" in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
-    *) echo "signoff: $config ended with: $last"; status=1 ;;
+    *) echo "signoff: $config ended with: $last"; return 1 ;;
   esac
-  [ "$result" -eq 0 ] || status=1
+  [ "$result" = 0 ]
+}
+
+rm -f "$runs"/*
+start=$(date +%s)
+echo "signoff: $main_config on $main cores, beside ${#others[@]} block configurations on $side"
+run_config "$main_config" "$main" &
+main_pid=$!
+
+status=0
+for config in "${others[@]}"; do
+  run_config "$config" "$side"
+  report "$config" || status=1
 done
+
+wait "$main_pid"
+report "$main_config" || status=1
+
+# CPU time of the whole sign-off, every configuration and its faults
+times > "$runs/all.times"
+if cpu=$(cpu_seconds_of "$runs/all.times"); then
+  echo "signoff: every configuration took $(( $(date +%s) - start )) s and $cpu CPU-s ($(( (cpu + 30) / 60 )) CPU-minutes)"
+else
+  echo "signoff: every configuration took $(( $(date +%s) - start )) s, CPU time unread"
+fi
 exit $status
