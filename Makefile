@@ -132,9 +132,11 @@ flow:
 flow-test:
 	tests/flow_figures.sh
 
-# 1,000 fixed-seed samples of hold, write and disturb at their worst corners, outside CI
+# 1,000 fixed-seed samples of hold, write and disturb at their worst corners, and
+# 5 of the read access at ss and both temperatures, outside CI
 JOBS ?= $(shell nproc)
 montecarlo: layout
+	signoff sim benches/sweeps.toml access --corner ss --samples 5 -j $(JOBS) --out build/sweeps/montecarlo-access
 	signoff sim $(CONFIG) hold --corner fs --samples 1000 -j $(JOBS) --out build/sweeps/montecarlo-hold
 	signoff sim $(CONFIG) write --corner ss --samples 1000 -j $(JOBS) --out build/sweeps/montecarlo-write
 	signoff sim $(CONFIG) disturb --corner fs --samples 1000 -j $(JOBS) --out build/sweeps/montecarlo-disturb

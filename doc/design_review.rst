@@ -70,7 +70,10 @@ Findings of the plan review
        figure past its limit.
      - serious
      - Fault replaced by an output latch enabled on the low phase.
-     - open: the fault is planted with the model.
+     - faults output_latch_phase_access and output_latch_phase_model, one
+       patch each on the one-corner rows read_access_tt and model_access_tt.
+       Closed: in the run of 1ca8aba the row read_access_tt failed at 20 ns
+       (every bit missing) and model_access_tt at 10.46 ns.
    * - 7
      - A retention switch driven from the wrong phase leaves VDDA floating,
        and the retention current row still passes.
@@ -108,7 +111,10 @@ Findings of the plan review
      - major
      - The logic bench injects coupling faults with the aggressor above and
        below the victim.
-     - open: the March C- controller is not built yet.
+     - bench of the March C- controller, row bist_bench, and the fault
+       march_direction. Closed: in the run of 1ca8aba the clean controller
+       had 0 wrong verdicts in 27 cases and the planted fault let two
+       coupling faults escape, which failed bist_bench.
 
 Cases of the second reading
 ---------------------------
@@ -288,6 +294,8 @@ Review of the plan for the drawn array
 Review of the model, the controller and the flow
 ------------------------------------------------
 
+These cases were found by the project itself and are numbered M1 to M5.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -297,7 +305,7 @@ Review of the model, the controller and the flow
      - Severity
      - Fix
      - Covered by
-   * - 22
+   * - M1
      - A model with one access delay for every bit gets the read of 0
        wrong: with RBL held low outside a read, a bit read as 0 passes as
        soon as the output latch opens and does not wait for the wordline.
@@ -307,7 +315,7 @@ Review of the model, the controller and the flow
        measures both paths on their own blocks.
      - model bench, row model_agreement at every corner (worse of the reads
        of 0 and 1).
-   * - 23
+   * - M2
      - With the output latch on the low phase, Q is already low when a read
        of 0 starts, so the read-enable-to-Q delay has no crossing and the
        model bench stops instead of showing the fault.
@@ -318,7 +326,7 @@ Review of the model, the controller and the flow
      - tests/model/bench_test.py (frontend_already_low,
        frontend_missing_fall), model access bench case enable_to_q_0, and the
        fault output_latch_phase_model (10.46 ns at tt).
-   * - 24
+   * - M3
      - Icarus reports a bad -P value and still builds with the default, so a
        lost block delay would time the model's placeholder.
      - major
@@ -326,7 +334,7 @@ Review of the model, the controller and the flow
        stops on a missing one, and the model bench fails on any error that
        iverilog prints.
      - tests/model/access_tb_test.sh (delay_unset, delay_garbled).
-   * - 25
+   * - M4
      - A descending March element stepped upwards still catches a coupling
        fault on bits that the checkerboard background inverts, so a planted
        direction fault could go unseen.
@@ -334,7 +342,7 @@ Review of the model, the controller and the flow
      - The testbench holds coupling faults with aggressor and victim on odd
        bits as well, where the checkerboard keeps the solid polarity.
      - fault march_direction on row bist_bench (two coupling cases escape).
-   * - 26
+   * - M5
      - A synchronous reset leaves the controller's outputs unknown until the
        first clock edge in reset, so the macro sees an unknown WE at its
        first edge.
@@ -347,6 +355,8 @@ Review of the model, the controller and the flow
 Review of the CPU budget
 ------------------------
 
+These cases were found by the project itself and are numbered C1 and C2.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -356,7 +366,7 @@ Review of the CPU budget
      - Severity
      - Fix
      - Covered by
-   * - 27
+   * - C1
      - An operating point with .ic lines that falls back to gmin stepping
        takes more than half of its run (246 of 385 s in an access run at tt,
        85 C), so the access, wake, retention, write, disturb and model
@@ -373,7 +383,7 @@ Review of the CPU budget
        disturb bench, whose hand-typed guesses covered the switch and the
        control only, still did in 86 of its 200 runs there; with typed-out
        guesses none of them did in the run of 1ca8aba. Closed.
-   * - 28
+   * - C2
      - Longer time steps would understate read access: at ss and -20 C it
        read 2.4394 ns with steps of at most 1 ns against 2.4547 ns at 0.1 ns
        and 2.4627 ns at 0.05 ns.

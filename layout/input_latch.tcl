@@ -2,7 +2,7 @@
 
 # device widths and lengths in um, as in circuits/input_latch.sp
 array set width {
-    MNA 0.3  MPA 0.6  MNK 0.15 MPK 0.15
+    MNA 0.6  MPA 1.2  MNK 0.15 MPK 0.15
     MNI 0.3  MPI 0.6  MNF 0.15 MPF 0.15
     MNO 0.6  MPO 1.2
 }
