@@ -242,3 +242,13 @@ transient, were therefore not taken, and the bench keeps its 0.1 ns. The
 figure at ss carries about 10 ps (0.4 %) from the step, far inside the
 5 ns limit; the model bench's transistor reference runs at 0.2 ns steps and
 reads 12 ps lower than the access bench at that corner.
+
+## The drawn input latch was 30 % slower than its schematic (input latch bench, ss)
+
+The first drawn input latch passed D to Q in 0.232 ns at ss against 0.179 ns
+on its schematic, over the 20 % that a drawn leaf may lose. Splitting the path
+showed that the storage inverter's stage had grown most, from 78 to 113 ps:
+XB carries 2.4 fF of drawn wiring, because it crosses the clock pair on
+Metal3 and climbs to the output inverter above the core. A storage inverter
+1.5 times as wide gave 23 %. At twice the width (0.6 and 1.2 um) the drawn
+latch takes 0.210 ns against 0.179 ns, 17 % slower.
