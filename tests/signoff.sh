@@ -11,10 +11,10 @@ mkdir -p build/signoff-runs
 runs=build/signoff-runs
 
 # The macro's configuration runs beside the drawn blocks' configurations, which
-# run one after another, and the two share the machine's cores.
+# run one after another on one core, about their share of the work.
 cores=$(nproc)
-side=$(( cores >= 4 ? 2 : 1 ))
-main=$(( cores - side > 0 ? cores - side : 1 ))
+side=1
+main=$(( cores > 1 ? cores - 1 : 1 ))
 main_config=signoff/havloop.toml
 others=()
 for config in signoff/*.toml; do
