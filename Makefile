@@ -99,7 +99,7 @@ margins-test:
 	tests/margins.sh
 
 # draw every block into build/layout/BLOCK.gds
-LAYOUTS := array input_latch
+LAYOUTS := array input_latch write_driver read_receiver power_switch control
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	@for block in $(LAYOUTS); do echo "layout: $$block"; $(MAGIC) layout/$$block.tcl < /dev/null || exit 1; done

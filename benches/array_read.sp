@@ -23,52 +23,52 @@ XARRAY 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15 vdd vdd vdd vdd vdd vdd vdd vdd vdd v
 
 * receiver load on every read bitline: bitline inverter and hold NMOS
 XLP0 out0 rbl0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN0 out0 rbl0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN0 out0 rbl0 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH0 rbl0 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP1 out1 rbl1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN1 out1 rbl1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN1 out1 rbl1 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH1 rbl1 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP2 out2 rbl2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN2 out2 rbl2 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN2 out2 rbl2 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH2 rbl2 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP3 out3 rbl3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN3 out3 rbl3 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN3 out3 rbl3 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH3 rbl3 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP4 out4 rbl4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN4 out4 rbl4 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN4 out4 rbl4 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH4 rbl4 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP5 out5 rbl5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN5 out5 rbl5 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN5 out5 rbl5 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH5 rbl5 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP6 out6 rbl6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN6 out6 rbl6 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN6 out6 rbl6 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH6 rbl6 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP7 out7 rbl7 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN7 out7 rbl7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN7 out7 rbl7 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH7 rbl7 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP8 out8 rbl8 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN8 out8 rbl8 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN8 out8 rbl8 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH8 rbl8 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP9 out9 rbl9 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN9 out9 rbl9 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN9 out9 rbl9 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH9 rbl9 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP10 out10 rbl10 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN10 out10 rbl10 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN10 out10 rbl10 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH10 rbl10 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP11 out11 rbl11 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN11 out11 rbl11 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN11 out11 rbl11 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH11 rbl11 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP12 out12 rbl12 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN12 out12 rbl12 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN12 out12 rbl12 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH12 rbl12 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP13 out13 rbl13 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN13 out13 rbl13 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN13 out13 rbl13 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH13 rbl13 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP14 out14 rbl14 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN14 out14 rbl14 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN14 out14 rbl14 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH14 rbl14 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLP15 out15 rbl15 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XLN15 out15 rbl15 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN15 out15 rbl15 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 XLH15 rbl15 hold 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * stored data, row 15 all ones

@@ -96,7 +96,7 @@ XCR15 rbl15 0 cparasitic c=14.5f
 XMNH RBL SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMNB RBL HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMPS Y RBL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMNS Y RBL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNS Y RBL VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 .ends receiver_input
 XR0 rbl0 ren clkdb sleepl q0 vdd 0 read_receiver
 XR1 rbl1 clkdb sleepl vdd 0 receiver_input

@@ -17,9 +17,41 @@ XMNRT RNT VDD RN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMPRT RNT VSS RN VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMPR1 RW RNT VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
 XMNR1 RW RNT VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
-XCRW RW VSS cparasitic c=12f
-XMCR1 VSS RW VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMCR2 VDD RW VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+* RW is drawn as a wordline of the array's length (Metal2, 0.2 um by 62 um),
+* so its wire capacitance comes from the extraction. It carries one row's gate
+* loads: the write NMOS and the feedback PMOS of each of 16 cells.
+XMCN0 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN1 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN2 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN3 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN4 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN5 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN6 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN7 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN8 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN9 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN10 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN11 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN12 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN13 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN14 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCN15 VSS RW VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMCP0 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP1 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP2 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP3 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP4 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP5 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP6 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP7 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP8 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP9 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP10 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP11 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP12 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP13 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP14 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMCP15 VDD RW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * margin stages, so the latches open well after the far write wordline has fallen
 XMPR2 RM RW VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

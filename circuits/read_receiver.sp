@@ -12,9 +12,13 @@ XMNH RBL SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * because it would return the previous word when no row is selected.
 XMNB RBL HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* bitline inverter, trip a little below mid-rail for the slower rising RBL
+* bitline inverter, tripping below mid-rail for the slowly rising RBL
+* The NMOS is twice the first cut: with 0.5 um the read of 1 from the far
+* cell of the drawn array took 0.69 ns from RBL at half supply to Q at ss,
+* over the receiver's 0.6 ns share of the read access. RBL only ever rises
+* in a read, because it is held low between reads.
 XMPS Y RBL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMNS Y RBL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNS Y RBL VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 
 * enable complement
 XMPE RENB REN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1

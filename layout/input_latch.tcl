@@ -53,7 +53,9 @@ foreach name [array names width] {
         viasrc 0 viadrn 0 viagate 0 guard 0 topc 0 botc 0]
 }
 
-load input_latch
+# The core is drawn in a cell of its own with the NMOS half at the bottom,
+# and placed upside down, so that the latch has VDD rails at both edges.
+load input_latch_core
 
 proc place {name x y} {
     global device
@@ -192,71 +194,99 @@ clock_via [expr {$gate_feedback + $jog}] $track(CLKB)
 
 # carry X, XB and Y across the clocks
 set top [expr {$core - $p_channel + 0.145}]
-foreach x [list $x_x $x_y] {
+foreach x [list $x_x $x_xb $x_y] {
     rect m3 [expr {$x - 0.1}] [expr {$n_channel - 0.145}] [expr {$x + 0.1}] $top
 }
 
-# Output inverter above the core, PMOS at the shared VDD rail and NMOS at a
-# VSS rail of its own, with the substrate tie under that rail.
+# place the core upside down: the PMOS half meets the bottom VDD rail and the
+# NMOS half the VSS rail at y = core
+load input_latch
+box values 0 0 0 0
+getcell input_latch_core v child 0 0 parent 0 $core
+identify CORE
+proc flip {u} {
+    global core
+    return [expr {$core - $u}]
+}
+
+# Output inverter above the core, NMOS at the shared VSS rail and PMOS at
+# the top VDD rail, where the read receiver above abuts the latch.
 set gate_output [expr {$x_xb + 0.4}]
-set y_po [expr {$core + 1.0}]
-set y_pad [expr {$y_po + [active_half $width(MPO)] + 0.4}]
-set y_no [expr {$y_pad + 0.7}]
-set height [grid [expr {$y_no + [active_half $width(MNO)] + 0.6}]]
-place MPO $gate_output $y_po
+set y_no [expr {$core + 0.75}]
+set y_pad [expr {$y_no + [active_half $width(MNO)] + 0.4}]
+set y_po [expr {$y_pad + 0.4 + [active_half $width(MPO)]}]
+set height [grid [expr {$y_po + [active_half $width(MPO)] + 0.65}]]
 place MNO $gate_output $y_no
-stub $gate_output $y_po $y_no
+place MPO $gate_output $y_po
+stub $gate_output $y_no $y_po
 rect poly [expr {$x_xb - 0.15}] [expr {$y_pad - 0.065}] $gate_output [expr {$y_pad + 0.065}]
 gate_pad $x_xb $y_pad
 stack $x_xb $y_pad
 set source [expr {$gate_output - [terminal MPO]}]
-rect m1 [expr {$source - 0.13}] $core [expr {$source + 0.13}] $y_po
-rect m1 [expr {$source - 0.13}] $y_no [expr {$source + 0.13}] $height
-set x_q [expr {$gate_output + [terminal MPO]}]
-rect m1 [expr {$x_q - 0.13}] $y_po [expr {$x_q + 0.13}] $y_no
-stack $x_q $y_pad
+rect m1 [expr {$source - 0.13}] $core [expr {$source + 0.13}] $y_no
+rect m1 [expr {$source - 0.13}] $y_po [expr {$source + 0.13}] $height
+set drain [expr {$gate_output + [terminal MPO]}]
+rect m1 [expr {$drain - 0.13}] $y_no [expr {$drain + 0.13}] $y_po
 
-# XB from the core's channel rows up to the output gate
-rect m3 [expr {$x_xb - 0.1}] [expr {$n_channel - 0.145}] [expr {$x_xb + 0.1}] [expr {$y_pad + 0.145}]
+# XB from the core's NMOS channel row up to the output gate
+rect m3 [expr {$x_xb - 0.1}] [flip [expr {$n_channel - 0.145}]] [expr {$x_xb + 0.1}] [expr {$y_pad + 0.145}]
+
+# Q jogs on Metal2 across the PMOS row to the track where the receiver above
+# carries it on.
+set x_out 0.745
+centred m1 $drain $y_po 0.145 0.105
+centred via1 $drain $y_po 0.1 0.1
+centred m2 $drain $y_po 0.24 0.15
+rect m2 $x_out [expr {$y_po - 0.1}] $drain [expr {$y_po + 0.1}]
+centred m2 $x_out $y_po 0.24 0.15
+centred via2 $x_out $y_po 0.1 0.1
+rect m3 [expr {$x_out - 0.1}] [expr {$y_po - 0.2}] [expr {$x_out + 0.1}] $height
 
 # D enters at the bottom edge and Q leaves at the top, both on Metal3
-rect m3 [expr {$x_d - 0.1}] 0 [expr {$x_d + 0.1}] [expr {$y_p + 0.145}]
-rect m3 [expr {$x_q - 0.1}] [expr {$y_pad - 0.145}] [expr {$x_q + 0.1}] $height
+rect m3 [expr {$x_d - 0.1}] 0 [expr {$x_d + 0.1}] [flip [expr {$y_n - 0.145}]]
 box values [grid [expr {$x_d - 0.1}]] 0 [grid [expr {$x_d + 0.1}]] 0.4
 label D c m3
-box values [grid [expr {$x_q - 0.1}]] [grid [expr {$height - 0.4}]] [grid [expr {$x_q + 0.1}]] $height
+box values [grid [expr {$x_out - 0.1}]] [grid [expr {$height - 0.4}]] [grid [expr {$x_out + 0.1}]] $height
 label Q c m3
 
-# rails, n-well and ties
-foreach y [list 0 $height] {
+# rails, n-wells and ties
+foreach y [list 0 $core $height] {
     rect m1 0 [expr {$y - 0.13}] $cell_width [expr {$y + 0.13}]
 }
-rect m1 0 [expr {$core - 0.13}] $cell_width [expr {$core + 0.13}]
-rect nwell 0 $well_edge $cell_width [expr {$y_po + [active_half $width(MPO)] + 0.31}]
-box values 0.6 [grid [expr {$height - 0.08}]] 1.46 [grid [expr {$height + 0.08}]]
+rect nwell 0 0 $cell_width [flip $well_edge]
+rect nwell 0 [expr {$y_po - [active_half $width(MPO)] - 0.31}] $cell_width $height
+
+# substrate tie across the VSS rail, clear of the core's inverters
+box values 0.15 [expr {$core - 0.5}] 0.45 [expr {$core + 0.5}]
 sg13g2::subconn_draw
+rect m1 0.15 [expr {$core - 0.55}] 0.45 [expr {$core + 0.55}]
 
-# n-well tie beside the output PMOS, on the VDD rail by a Metal1 strap
-set y_tie [expr {$core + 0.75}]
-rect nsd 0.3 [expr {$y_tie - 0.5}] 0.6 [expr {$y_tie + 0.5}]
-rect nsc 0.37 [expr {$y_tie - 0.43}] 0.53 [expr {$y_tie + 0.43}]
-rect m1 0.32 $core 0.58 [expr {$y_tie + 0.48}]
+# n-well ties above the bottom rail and beside the output PMOS, each on its VDD rail
+proc well_tie {y1 y2} {
+    rect nsd 0.25 $y1 0.55 $y2
+    rect nsc 0.32 [expr {$y1 + 0.07}] 0.48 [expr {$y2 - 0.07}]
+}
+well_tie 0.3 1.3
+rect m1 0.27 0 0.53 1.35
+well_tie [expr {$y_po - 0.5}] [expr {$y_po + 0.5}]
+rect m1 0.27 [expr {$y_po - 0.55}] 0.53 $height
 
-# join the two VSS rails past the core on Metal3
-set x_vss 3.3
-stack $x_vss 0.15
-stack $x_vss [expr {$height - 0.15}]
-rect m3 [expr {$x_vss - 0.1}] 0 [expr {$x_vss + 0.1}] $height
+# join the two VDD rails past the core on Metal3
+set x_vdd 3.3
+stack $x_vdd 0.15
+stack $x_vdd [expr {$height - 0.15}]
+rect m3 [expr {$x_vdd - 0.1}] 0 [expr {$x_vdd + 0.1}] $height
 
 # label the rails and the clock pair
 foreach name {CLKB CLK} {
-    rect m2 0 [expr {$track($name) - 0.1}] $cell_width [expr {$track($name) + 0.1}]
-    box values 0 [grid [expr {$track($name) - 0.1}]] 0.4 [grid [expr {$track($name) + 0.1}]]
+    set y [flip $track($name)]
+    rect m2 0 [expr {$y - 0.1}] $cell_width [expr {$y + 0.1}]
+    box values 0 [grid [expr {$y - 0.1}]] 0.4 [grid [expr {$y + 0.1}]]
     label $name c m2
 }
-box values 2.8 -0.13 3.4 0.13
+box values 2.6 [grid [expr {$core - 0.13}]] 3.2 [grid [expr {$core + 0.13}]]
 label VSS c m1
-box values 2.8 [grid [expr {$core - 0.13}]] 3.4 [grid [expr {$core + 0.13}]]
+box values 2.6 -0.13 3.2 0.13
 label VDD c m1
 
 # write the layout

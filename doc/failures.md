@@ -250,5 +250,13 @@ on its schematic, over the 20 % that a drawn leaf may lose. Splitting the path
 showed that the storage inverter's stage had grown most, from 78 to 113 ps:
 XB carries 2.4 fF of drawn wiring, because it crosses the clock pair on
 Metal3 and climbs to the output inverter above the core. A storage inverter
-1.5 times as wide gave 23 %. At twice the width (0.6 and 1.2 um) the drawn
-latch takes 0.210 ns against 0.179 ns, 17 % slower.
+1.5 times as wide gave 23 %, and twice as wide (0.6 and 1.2 um) 17 %.
+
+That latch had VSS rails at both edges, so it could not abut the read
+receiver, whose lower edge is a VDD rail. With the output inverter moved
+below the core, the core's VSS rail shared and a VDD rail at each edge, Q had
+to climb past the core to the receiver's DL track, and the latch was 29 %
+slower again (0.230 ns). The core is now drawn upside down, PMOS half at the
+lower VDD rail, with the output inverter above its VSS rail and the top VDD
+rail shared with the receiver. XB and Q are short again, and the drawn latch
+takes 0.208 ns against 0.179 ns at ss (17 %), 13 % at tt and 10 % at ff.
