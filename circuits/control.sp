@@ -13,8 +13,9 @@ XMPRA RN CLKI VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMPRB RN VDD VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMNRA RN CLKI RNS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMNRB RNS VDD VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMNRT RNT VDD RN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMPRT RNT VSS RN VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* pass gate at the wordline driver's 0.8 um, which it copies
+XMNRT RNT VDD RN VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMPRT RNT VSS RN VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMPR1 RW RNT VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
 XMNR1 RW RNT VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 * RW is drawn as a wordline of the array's length (Metal2, 0.2 um by 62 um),

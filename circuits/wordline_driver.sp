@@ -9,10 +9,11 @@ XMNRA NRD ROW NRS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMNRB NRS REN VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * RWL takes one inversion and RWLB two, so an always-on transmission gate
-* stands in for the extra inverter ahead of RWL. Sized with the RWLB split
-* inverter below for both edges within 10 ps at every corner.
-XMNRT NRT VDD NRD VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMPRT NRT VSS NRD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* stands in for the extra inverter ahead of RWL. Widened from 0.6 um for the
+* drawn array's wordline load, so both edges at the extracted row stay within
+* 5 ps of each other at every corner (16 ps at 0.6 um, ss).
+XMNRT NRT VDD NRD VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMPRT NRT VSS NRD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMPR1 RWL NRT VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
 XMNR1 RWL NRT VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 
@@ -30,8 +31,9 @@ XMNWA NWR ROW NWS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMNWB NWS WEN VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * write pair, built like the read pair
-XMNWT NWT VDD NWR VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMPWT NWT VSS NWR VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* pass gate widened like the read one (29 ps between the edges at 0.6 um, ss)
+XMNWT NWT VDD NWR VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMPWT NWT VSS NWR VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMPW1 WWL NWT VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
 XMNW1 WWL NWT VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 XMPW2 WD NWR VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1

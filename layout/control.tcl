@@ -284,19 +284,20 @@ set x_clki_end [expr {$x + $pad_offset}]
 # The always-on transmission gate has its NMOS gate on VDD and its PMOS gate
 # on VSS. Each gate leaves in poly under the strips to a contact beside them.
 set x [expr {$x + 1.8}]
-set n_gate [device nmos $x $y_n 0.6 1]
-set p_gate [device pmos $x $y_p 0.6 1]
+set w_pass 0.8
+set n_gate [device nmos $x $y_n $w_pass 1]
+set p_gate [device pmos $x $y_p $w_pass 1]
 strip [lindex $n_gate 0] [lindex $p_gate 0]
 strip [lindex $n_gate 1] [lindex $p_gate 1]
 via1 [lindex $n_gate 0] $track(RN)
 wire m2 $rn $track(RN) [lindex $n_gate 0] $track(RN)
 set y_high 3.2
 set y_low 3.95
-stub $x [expr {$y_n + [poly_half 0.6]}] [expr {$y_high + 0.065}]
+stub $x [expr {$y_n + [poly_half $w_pass]}] [expr {$y_high + 0.065}]
 rect poly $x [expr {$y_high - 0.065}] [expr {$x + 0.85}] [expr {$y_high + 0.065}]
 gate_pad [expr {$x + 0.85}] $y_high
 rect m1 [expr {$x + 0.77}] $y_high [expr {$x + 0.93}] $y_vdd
-stub $x [expr {$y_p - [poly_half 0.6]}] [expr {$y_low - 0.065}]
+stub $x [expr {$y_p - [poly_half $w_pass]}] [expr {$y_low - 0.065}]
 rect poly [expr {$x - 0.85}] [expr {$y_low - 0.065}] $x [expr {$y_low + 0.065}]
 gate_pad [expr {$x - 0.85}] $y_low
 rect m1 [expr {$x - 0.93}] 0 [expr {$x - 0.77}] $y_low
