@@ -43,24 +43,26 @@ pattern: layout
 	signoff sim $(CONFIG) pattern --corner $(CORNER)
 
 # starting guesses of the operating points of the access, wake, retention,
-# write and disturb benches and the model bench's long decks, typed out from
+# write, disturb and standby benches and the model bench's long decks, typed out from
 # their typical runs; run after a change to the circuit. The decoder's inner
 # instances are left out, because its extraction is flat and renames them.
 NODESET_RUNS := build/signoff/havloop.sim
 nodesets: netlists layout
 	signoff sim $(CONFIG) access --corner tt --at temp=85
-	$(PYTHON) benches/make_nodesets.py access $(NODESET_RUNS).access/spec/access/tt_temp_85.0 --skip 'xarray\.' --skip 'xdecoder\.x'
+	$(PYTHON) benches/make_nodesets.py access $(NODESET_RUNS).access/spec/access/tt_temp_85.0 --skip 'xarray\.' --skip '.*xdecoder\.x'
 	signoff sim $(CONFIG) wake --corner tt --at temp=85
-	$(PYTHON) benches/make_nodesets.py wake $(NODESET_RUNS).wake/spec/wake/tt_temp_85.0 --skip 'xdecoder\.x'
+	$(PYTHON) benches/make_nodesets.py wake $(NODESET_RUNS).wake/spec/wake/tt_temp_85.0 --skip '.*xdecoder\.x'
 	signoff sim $(CONFIG) retention --corner tt --samples 0
-	$(PYTHON) benches/make_nodesets.py retention $(NODESET_RUNS).retention/spec/retention/tt --skip 'xarray\.' --skip 's[0-9]+_[0-9]+$$' --skip 'xdecoder\.x'
+	$(PYTHON) benches/make_nodesets.py retention $(NODESET_RUNS).retention/spec/retention/tt --skip 'xarray\.' --skip 's[0-9]+_[0-9]+$$' --skip '.*xdecoder\.x'
 	signoff sim $(CONFIG) write --corner tt --samples 0
-	$(PYTHON) benches/make_nodesets.py write $(NODESET_RUNS).write/spec/write/tt --skip 'xdecoder\.x'
+	$(PYTHON) benches/make_nodesets.py write $(NODESET_RUNS).write/spec/write/tt --skip '.*xdecoder\.x'
 	signoff sim $(CONFIG) disturb --corner tt --samples 0
-	$(PYTHON) benches/make_nodesets.py disturb $(NODESET_RUNS).disturb/spec/disturb/tt --skip 'xdecoder\.x'
+	$(PYTHON) benches/make_nodesets.py disturb $(NODESET_RUNS).disturb/spec/disturb/tt --skip '.*xdecoder\.x'
 	signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) benches/make_nodesets.py model_frontend $(NODESET_RUNS).model/spec/model/tt/frontend.sp --skip 'xdecoder\.x'
-	$(PYTHON) benches/make_nodesets.py model_column $(NODESET_RUNS).model/spec/model/tt/column.sp --skip 'xarray\.' --skip 'xdecoder\.x'
+	$(PYTHON) benches/make_nodesets.py model_frontend $(NODESET_RUNS).model/spec/model/tt/frontend.sp --skip '.*xdecoder\.x'
+	$(PYTHON) benches/make_nodesets.py model_column $(NODESET_RUNS).model/spec/model/tt/column.sp --skip 'xarray\.' --skip '.*xdecoder\.x'
+	signoff sim $(CONFIG) standby --corner tt
+	$(PYTHON) benches/make_nodesets.py standby $(NODESET_RUNS).standby/spec/standby/tt --skip 'xarray\.' --skip '.*xdecoder\.x'
 
 # tests of the starting-guess script on small run folders
 nodesets-test:
@@ -99,7 +101,7 @@ margins-test:
 	tests/margins.sh
 
 # draw every block into build/layout/BLOCK.gds
-LAYOUTS := array input_latch write_driver read_receiver power_switch control
+LAYOUTS := array input_latch row_decoder wordline_driver write_driver read_receiver power_switch control
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	@for block in $(LAYOUTS); do echo "layout: $$block"; $(MAGIC) layout/$$block.tcl < /dev/null || exit 1; done

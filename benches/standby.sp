@@ -8,6 +8,9 @@
 .param preset=1
 .include include/retention_preset.sp
 
+* starting guesses for the rest of the operating point
+.include include/standby_nodeset.sp
+
 * supplies of the macro, and a supply of their own for the bench's drivers
 VDD vdd 0 {vdd}
 VRET vret 0 {vret}

@@ -6,102 +6,110 @@
 .nodeset v(vdd)={vdd} v(vret)={vret} v(xtielo.net3)=0 v(xtielo.net2)={vdd}
 .nodeset v(low)=0 v(xtielo.net1)={vdd} v(xtiehi.net3)=0 v(xtiehi.net2)={vdd}
 .nodeset v(xtiehi.net1)={0.053*vdd} v(high)={vdd} v(sleep_in)={vdd} v(xsleep.net1)=0
-.nodeset v(sleep)={vdd} v(xpower.sleepb)=0 v(xpower.na)={vdd} v(xpower.gr)=0
-.nodeset v(xpower.nas)={0.040*vdd} v(xpower.nab)=0 v(xpower.ga)={vdd} v(xpower.nr)=0
-.nodeset v(xpower.nrs)=0 v(xpower.nrb)={vdd} v(vdda)={vret} v(xwl0.nrd)={vdd}
-.nodeset v(xwl0.nrs)={0.041*vdd} v(xwl0.nrt)={vdd} v(rwl0)=0 v(xwl0.rd)=0
-.nodeset v(rwlb0)={vdd} v(xwl0.nwr)={vdd} v(xwl0.nws)={0.041*vdd} v(xwl0.nwt)={vdd}
-.nodeset v(wwl0)=0 v(xwl0.wd)=0 v(wwlb0)={vdd} v(xwl0.sleepb)=0
-.nodeset v(xwl1.nrd)={vdd} v(xwl1.nrs)={0.041*vdd} v(xwl1.nrt)={vdd} v(rwl1)=0
-.nodeset v(xwl1.rd)=0 v(rwlb1)={vdd} v(xwl1.nwr)={vdd} v(xwl1.nws)={0.041*vdd}
-.nodeset v(xwl1.nwt)={vdd} v(wwl1)=0 v(xwl1.wd)=0 v(wwlb1)={vdd}
-.nodeset v(xwl1.sleepb)=0 v(xwl2.nrd)={vdd} v(xwl2.nrs)={0.041*vdd} v(xwl2.nrt)={vdd}
-.nodeset v(rwl2)=0 v(xwl2.rd)=0 v(rwlb2)={vdd} v(xwl2.nwr)={vdd}
-.nodeset v(xwl2.nws)={0.041*vdd} v(xwl2.nwt)={vdd} v(wwl2)=0 v(xwl2.wd)=0
-.nodeset v(wwlb2)={vdd} v(xwl2.sleepb)=0 v(xwl3.nrd)={vdd} v(xwl3.nrs)={0.041*vdd}
-.nodeset v(xwl3.nrt)={vdd} v(rwl3)=0 v(xwl3.rd)=0 v(rwlb3)={vdd}
-.nodeset v(xwl3.nwr)={vdd} v(xwl3.nws)={0.041*vdd} v(xwl3.nwt)={vdd} v(wwl3)=0
-.nodeset v(xwl3.wd)=0 v(wwlb3)={vdd} v(xwl3.sleepb)=0 v(xwl4.nrd)={vdd}
-.nodeset v(xwl4.nrs)={0.041*vdd} v(xwl4.nrt)={vdd} v(rwl4)=0 v(xwl4.rd)=0
-.nodeset v(rwlb4)={vdd} v(xwl4.nwr)={vdd} v(xwl4.nws)={0.041*vdd} v(xwl4.nwt)={vdd}
-.nodeset v(wwl4)=0 v(xwl4.wd)=0 v(wwlb4)={vdd} v(xwl4.sleepb)=0
-.nodeset v(xwl5.nrd)={vdd} v(xwl5.nrs)={0.041*vdd} v(xwl5.nrt)={vdd} v(rwl5)=0
-.nodeset v(xwl5.rd)=0 v(rwlb5)={vdd} v(xwl5.nwr)={vdd} v(xwl5.nws)={0.041*vdd}
-.nodeset v(xwl5.nwt)={vdd} v(wwl5)=0 v(xwl5.wd)=0 v(wwlb5)={vdd}
-.nodeset v(xwl5.sleepb)=0 v(xwl6.nrd)={vdd} v(xwl6.nrs)={0.041*vdd} v(xwl6.nrt)={vdd}
-.nodeset v(rwl6)=0 v(xwl6.rd)=0 v(rwlb6)={vdd} v(xwl6.nwr)={vdd}
-.nodeset v(xwl6.nws)={0.041*vdd} v(xwl6.nwt)={vdd} v(wwl6)=0 v(xwl6.wd)=0
-.nodeset v(wwlb6)={vdd} v(xwl6.sleepb)=0 v(xwl7.nrd)={vdd} v(xwl7.nrs)={0.041*vdd}
-.nodeset v(xwl7.nrt)={vdd} v(rwl7)=0 v(xwl7.rd)=0 v(rwlb7)={vdd}
-.nodeset v(xwl7.nwr)={vdd} v(xwl7.nws)={0.041*vdd} v(xwl7.nwt)={vdd} v(wwl7)=0
-.nodeset v(xwl7.wd)=0 v(wwlb7)={vdd} v(xwl7.sleepb)=0 v(xwl8.nrd)={vdd}
-.nodeset v(xwl8.nrs)={0.041*vdd} v(xwl8.nrt)={vdd} v(rwl8)=0 v(xwl8.rd)=0
-.nodeset v(rwlb8)={vdd} v(xwl8.nwr)={vdd} v(xwl8.nws)={0.041*vdd} v(xwl8.nwt)={vdd}
-.nodeset v(wwl8)=0 v(xwl8.wd)=0 v(wwlb8)={vdd} v(xwl8.sleepb)=0
-.nodeset v(xwl9.nrd)={vdd} v(xwl9.nrs)={0.041*vdd} v(xwl9.nrt)={vdd} v(rwl9)=0
-.nodeset v(xwl9.rd)=0 v(rwlb9)={vdd} v(xwl9.nwr)={vdd} v(xwl9.nws)={0.041*vdd}
-.nodeset v(xwl9.nwt)={vdd} v(wwl9)=0 v(xwl9.wd)=0 v(wwlb9)={vdd}
-.nodeset v(xwl9.sleepb)=0 v(xwl10.nrd)={vdd} v(xwl10.nrs)={0.041*vdd} v(xwl10.nrt)={vdd}
-.nodeset v(rwl10)=0 v(xwl10.rd)=0 v(rwlb10)={vdd} v(xwl10.nwr)={vdd}
-.nodeset v(xwl10.nws)={0.041*vdd} v(xwl10.nwt)={vdd} v(wwl10)=0 v(xwl10.wd)=0
-.nodeset v(wwlb10)={vdd} v(xwl10.sleepb)=0 v(xwl11.nrd)={vdd} v(xwl11.nrs)={0.041*vdd}
-.nodeset v(xwl11.nrt)={vdd} v(rwl11)=0 v(xwl11.rd)=0 v(rwlb11)={vdd}
-.nodeset v(xwl11.nwr)={vdd} v(xwl11.nws)={0.041*vdd} v(xwl11.nwt)={vdd} v(wwl11)=0
-.nodeset v(xwl11.wd)=0 v(wwlb11)={vdd} v(xwl11.sleepb)=0 v(xwl12.nrd)={vdd}
-.nodeset v(xwl12.nrs)={0.041*vdd} v(xwl12.nrt)={vdd} v(rwl12)=0 v(xwl12.rd)=0
-.nodeset v(rwlb12)={vdd} v(xwl12.nwr)={vdd} v(xwl12.nws)={0.041*vdd} v(xwl12.nwt)={vdd}
-.nodeset v(wwl12)=0 v(xwl12.wd)=0 v(wwlb12)={vdd} v(xwl12.sleepb)=0
-.nodeset v(xwl13.nrd)={vdd} v(xwl13.nrs)={0.041*vdd} v(xwl13.nrt)={vdd} v(rwl13)=0
-.nodeset v(xwl13.rd)=0 v(rwlb13)={vdd} v(xwl13.nwr)={vdd} v(xwl13.nws)={0.041*vdd}
-.nodeset v(xwl13.nwt)={vdd} v(wwl13)=0 v(xwl13.wd)=0 v(wwlb13)={vdd}
-.nodeset v(xwl13.sleepb)=0 v(xwl14.nrd)={vdd} v(xwl14.nrs)={0.041*vdd} v(xwl14.nrt)={vdd}
-.nodeset v(rwl14)=0 v(xwl14.rd)=0 v(rwlb14)={vdd} v(xwl14.nwr)={vdd}
-.nodeset v(xwl14.nws)={0.041*vdd} v(xwl14.nwt)={vdd} v(wwl14)=0 v(xwl14.wd)=0
-.nodeset v(wwlb14)={vdd} v(xwl14.sleepb)=0 v(xwl15.nrd)={vdd} v(xwl15.nrs)={0.041*vdd}
-.nodeset v(xwl15.nrt)={vdd} v(rwl15)=0 v(xwl15.rd)=0 v(rwlb15)={vdd}
-.nodeset v(xwl15.nwr)={vdd} v(xwl15.nws)={0.041*vdd} v(xwl15.nwt)={vdd} v(wwl15)=0
-.nodeset v(xwl15.wd)=0 v(wwlb15)={vdd} v(xwl15.sleepb)=0 v(xwd0.sleepb)=0
-.nodeset v(xwd0.wn)={vdd} v(xwd0.ns)={0.040*vdd} v(wbl0)=0 v(xwd1.sleepb)=0
-.nodeset v(xwd1.wn)={vdd} v(xwd1.ns)={0.040*vdd} v(wbl1)=0 v(xwd2.sleepb)=0
-.nodeset v(xwd2.wn)={vdd} v(xwd2.ns)={0.040*vdd} v(wbl2)=0 v(xwd3.sleepb)=0
-.nodeset v(xwd3.wn)={vdd} v(xwd3.ns)={0.040*vdd} v(wbl3)=0 v(xwd4.sleepb)=0
-.nodeset v(xwd4.wn)={vdd} v(xwd4.ns)={0.040*vdd} v(wbl4)=0 v(xwd5.sleepb)=0
-.nodeset v(xwd5.wn)={vdd} v(xwd5.ns)={0.040*vdd} v(wbl5)=0 v(xwd6.sleepb)=0
-.nodeset v(xwd6.wn)={vdd} v(xwd6.ns)={0.040*vdd} v(wbl6)=0 v(xwd7.sleepb)=0
-.nodeset v(xwd7.wn)={vdd} v(xwd7.ns)={0.040*vdd} v(wbl7)=0 v(xwd8.sleepb)=0
-.nodeset v(xwd8.wn)={vdd} v(xwd8.ns)={0.040*vdd} v(wbl8)=0 v(xwd9.sleepb)=0
-.nodeset v(xwd9.wn)={vdd} v(xwd9.ns)={0.040*vdd} v(wbl9)=0 v(xwd10.sleepb)=0
-.nodeset v(xwd10.wn)={vdd} v(xwd10.ns)={0.040*vdd} v(wbl10)=0 v(xwd11.sleepb)=0
-.nodeset v(xwd11.wn)={vdd} v(xwd11.ns)={0.040*vdd} v(wbl11)=0 v(xwd12.sleepb)=0
-.nodeset v(xwd12.wn)={vdd} v(xwd12.ns)={0.040*vdd} v(wbl12)=0 v(xwd13.sleepb)=0
-.nodeset v(xwd13.wn)={vdd} v(xwd13.ns)={0.040*vdd} v(wbl13)=0 v(xwd14.sleepb)=0
-.nodeset v(xwd14.wn)={vdd} v(xwd14.ns)={0.040*vdd} v(wbl14)=0 v(xwd15.sleepb)=0
-.nodeset v(xwd15.wn)={vdd} v(xwd15.ns)={0.040*vdd} v(wbl15)=0 v(rbl0)=0
-.nodeset v(xrr0.y)={vdd} v(xrr0.renb)={vdd} v(xrr0.z)={vdd} v(xrr0.zb)=0
-.nodeset v(xrr0.w)={vdd} v(q0)=0 v(rbl1)=0 v(xrr1.y)={vdd}
-.nodeset v(xrr1.renb)={vdd} v(xrr1.z)={vdd} v(xrr1.zb)=0 v(xrr1.w)={vdd}
-.nodeset v(q1)=0 v(rbl2)=0 v(xrr2.y)={vdd} v(xrr2.renb)={vdd}
-.nodeset v(xrr2.z)={vdd} v(xrr2.zb)=0 v(xrr2.w)={vdd} v(q2)=0
-.nodeset v(rbl3)=0 v(xrr3.y)={vdd} v(xrr3.renb)={vdd} v(xrr3.z)={vdd}
-.nodeset v(xrr3.zb)=0 v(xrr3.w)={vdd} v(q3)=0 v(rbl4)=0
-.nodeset v(xrr4.y)={vdd} v(xrr4.renb)={vdd} v(xrr4.z)={vdd} v(xrr4.zb)=0
-.nodeset v(xrr4.w)={vdd} v(q4)=0 v(rbl5)=0 v(xrr5.y)={vdd}
-.nodeset v(xrr5.renb)={vdd} v(xrr5.z)={vdd} v(xrr5.zb)=0 v(xrr5.w)={vdd}
-.nodeset v(q5)=0 v(rbl6)=0 v(xrr6.y)={vdd} v(xrr6.renb)={vdd}
-.nodeset v(xrr6.z)={vdd} v(xrr6.zb)=0 v(xrr6.w)={vdd} v(q6)=0
-.nodeset v(rbl7)=0 v(xrr7.y)={vdd} v(xrr7.renb)={vdd} v(xrr7.z)={vdd}
-.nodeset v(xrr7.zb)=0 v(xrr7.w)={vdd} v(q7)=0 v(rbl8)=0
-.nodeset v(xrr8.y)={vdd} v(xrr8.renb)={vdd} v(xrr8.z)={vdd} v(xrr8.zb)=0
-.nodeset v(xrr8.w)={vdd} v(q8)=0 v(rbl9)=0 v(xrr9.y)={vdd}
-.nodeset v(xrr9.renb)={vdd} v(xrr9.z)={vdd} v(xrr9.zb)=0 v(xrr9.w)={vdd}
-.nodeset v(q9)=0 v(rbl10)=0 v(xrr10.y)={vdd} v(xrr10.renb)={vdd}
-.nodeset v(xrr10.z)={vdd} v(xrr10.zb)=0 v(xrr10.w)={vdd} v(q10)=0
-.nodeset v(rbl11)=0 v(xrr11.y)={vdd} v(xrr11.renb)={vdd} v(xrr11.z)={vdd}
-.nodeset v(xrr11.zb)=0 v(xrr11.w)={vdd} v(q11)=0 v(rbl12)=0
-.nodeset v(xrr12.y)={vdd} v(xrr12.renb)={vdd} v(xrr12.z)={vdd} v(xrr12.zb)=0
-.nodeset v(xrr12.w)={vdd} v(q12)=0 v(rbl13)=0 v(xrr13.y)={vdd}
-.nodeset v(xrr13.renb)={vdd} v(xrr13.z)={vdd} v(xrr13.zb)=0 v(xrr13.w)={vdd}
-.nodeset v(q13)=0 v(rbl14)=0 v(xrr14.y)={vdd} v(xrr14.renb)={vdd}
-.nodeset v(xrr14.z)={vdd} v(xrr14.zb)=0 v(xrr14.w)={vdd} v(q14)=0
-.nodeset v(rbl15)=0 v(xrr15.y)={vdd} v(xrr15.renb)={vdd} v(xrr15.z)={vdd}
-.nodeset v(xrr15.zb)=0 v(xrr15.w)={vdd} v(q15)=0
+.nodeset v(sleep)={vdd} v(vdda)={vret} v(xpower.sleepb)=0 v(xpower.ga)={vdd}
+.nodeset v(xpower.na)={vdd} v(xpower.gr)=0 v(xpower.nas)={0.040*vdd} v(xpower.nr)=0
+.nodeset v(xpower.nrs)=0 v(xpower.nrb)={vdd} v(xpower.nab)=0 v(xwl0.nwr)={vdd}
+.nodeset v(xwl0.wd)=0 v(wwlb0)={vdd} v(xwl0.nrt)={vdd} v(xwl0.nrd)={vdd}
+.nodeset v(xwl0.nwt)={vdd} v(xwl0.sleepb)=0 v(xwl0.rd)=0 v(rwl0)=0
+.nodeset v(wwl0)=0 v(xwl0.nrs)={0.041*vdd} v(rwlb0)={vdd} v(xwl0.nws)={0.041*vdd}
+.nodeset v(xwl1.nwr)={vdd} v(xwl1.wd)=0 v(wwlb1)={vdd} v(xwl1.nrt)={vdd}
+.nodeset v(xwl1.nrd)={vdd} v(xwl1.nwt)={vdd} v(xwl1.sleepb)=0 v(xwl1.rd)=0
+.nodeset v(rwl1)=0 v(wwl1)=0 v(xwl1.nrs)={0.041*vdd} v(rwlb1)={vdd}
+.nodeset v(xwl1.nws)={0.041*vdd} v(xwl2.nwr)={vdd} v(xwl2.wd)=0 v(wwlb2)={vdd}
+.nodeset v(xwl2.nrt)={vdd} v(xwl2.nrd)={vdd} v(xwl2.nwt)={vdd} v(xwl2.sleepb)=0
+.nodeset v(xwl2.rd)=0 v(rwl2)=0 v(wwl2)=0 v(xwl2.nrs)={0.041*vdd}
+.nodeset v(rwlb2)={vdd} v(xwl2.nws)={0.041*vdd} v(xwl3.nwr)={vdd} v(xwl3.wd)=0
+.nodeset v(wwlb3)={vdd} v(xwl3.nrt)={vdd} v(xwl3.nrd)={vdd} v(xwl3.nwt)={vdd}
+.nodeset v(xwl3.sleepb)=0 v(xwl3.rd)=0 v(rwl3)=0 v(wwl3)=0
+.nodeset v(xwl3.nrs)={0.041*vdd} v(rwlb3)={vdd} v(xwl3.nws)={0.041*vdd} v(xwl4.nwr)={vdd}
+.nodeset v(xwl4.wd)=0 v(wwlb4)={vdd} v(xwl4.nrt)={vdd} v(xwl4.nrd)={vdd}
+.nodeset v(xwl4.nwt)={vdd} v(xwl4.sleepb)=0 v(xwl4.rd)=0 v(rwl4)=0
+.nodeset v(wwl4)=0 v(xwl4.nrs)={0.041*vdd} v(rwlb4)={vdd} v(xwl4.nws)={0.041*vdd}
+.nodeset v(xwl5.nwr)={vdd} v(xwl5.wd)=0 v(wwlb5)={vdd} v(xwl5.nrt)={vdd}
+.nodeset v(xwl5.nrd)={vdd} v(xwl5.nwt)={vdd} v(xwl5.sleepb)=0 v(xwl5.rd)=0
+.nodeset v(rwl5)=0 v(wwl5)=0 v(xwl5.nrs)={0.041*vdd} v(rwlb5)={vdd}
+.nodeset v(xwl5.nws)={0.041*vdd} v(xwl6.nwr)={vdd} v(xwl6.wd)=0 v(wwlb6)={vdd}
+.nodeset v(xwl6.nrt)={vdd} v(xwl6.nrd)={vdd} v(xwl6.nwt)={vdd} v(xwl6.sleepb)=0
+.nodeset v(xwl6.rd)=0 v(rwl6)=0 v(wwl6)=0 v(xwl6.nrs)={0.041*vdd}
+.nodeset v(rwlb6)={vdd} v(xwl6.nws)={0.041*vdd} v(xwl7.nwr)={vdd} v(xwl7.wd)=0
+.nodeset v(wwlb7)={vdd} v(xwl7.nrt)={vdd} v(xwl7.nrd)={vdd} v(xwl7.nwt)={vdd}
+.nodeset v(xwl7.sleepb)=0 v(xwl7.rd)=0 v(rwl7)=0 v(wwl7)=0
+.nodeset v(xwl7.nrs)={0.041*vdd} v(rwlb7)={vdd} v(xwl7.nws)={0.041*vdd} v(xwl8.nwr)={vdd}
+.nodeset v(xwl8.wd)=0 v(wwlb8)={vdd} v(xwl8.nrt)={vdd} v(xwl8.nrd)={vdd}
+.nodeset v(xwl8.nwt)={vdd} v(xwl8.sleepb)=0 v(xwl8.rd)=0 v(rwl8)=0
+.nodeset v(wwl8)=0 v(xwl8.nrs)={0.041*vdd} v(rwlb8)={vdd} v(xwl8.nws)={0.041*vdd}
+.nodeset v(xwl9.nwr)={vdd} v(xwl9.wd)=0 v(wwlb9)={vdd} v(xwl9.nrt)={vdd}
+.nodeset v(xwl9.nrd)={vdd} v(xwl9.nwt)={vdd} v(xwl9.sleepb)=0 v(xwl9.rd)=0
+.nodeset v(rwl9)=0 v(wwl9)=0 v(xwl9.nrs)={0.041*vdd} v(rwlb9)={vdd}
+.nodeset v(xwl9.nws)={0.041*vdd} v(xwl10.nwr)={vdd} v(xwl10.wd)=0 v(wwlb10)={vdd}
+.nodeset v(xwl10.nrt)={vdd} v(xwl10.nrd)={vdd} v(xwl10.nwt)={vdd} v(xwl10.sleepb)=0
+.nodeset v(xwl10.rd)=0 v(rwl10)=0 v(wwl10)=0 v(xwl10.nrs)={0.041*vdd}
+.nodeset v(rwlb10)={vdd} v(xwl10.nws)={0.041*vdd} v(xwl11.nwr)={vdd} v(xwl11.wd)=0
+.nodeset v(wwlb11)={vdd} v(xwl11.nrt)={vdd} v(xwl11.nrd)={vdd} v(xwl11.nwt)={vdd}
+.nodeset v(xwl11.sleepb)=0 v(xwl11.rd)=0 v(rwl11)=0 v(wwl11)=0
+.nodeset v(xwl11.nrs)={0.041*vdd} v(rwlb11)={vdd} v(xwl11.nws)={0.041*vdd} v(xwl12.nwr)={vdd}
+.nodeset v(xwl12.wd)=0 v(wwlb12)={vdd} v(xwl12.nrt)={vdd} v(xwl12.nrd)={vdd}
+.nodeset v(xwl12.nwt)={vdd} v(xwl12.sleepb)=0 v(xwl12.rd)=0 v(rwl12)=0
+.nodeset v(wwl12)=0 v(xwl12.nrs)={0.041*vdd} v(rwlb12)={vdd} v(xwl12.nws)={0.041*vdd}
+.nodeset v(xwl13.nwr)={vdd} v(xwl13.wd)=0 v(wwlb13)={vdd} v(xwl13.nrt)={vdd}
+.nodeset v(xwl13.nrd)={vdd} v(xwl13.nwt)={vdd} v(xwl13.sleepb)=0 v(xwl13.rd)=0
+.nodeset v(rwl13)=0 v(wwl13)=0 v(xwl13.nrs)={0.041*vdd} v(rwlb13)={vdd}
+.nodeset v(xwl13.nws)={0.041*vdd} v(xwl14.nwr)={vdd} v(xwl14.wd)=0 v(wwlb14)={vdd}
+.nodeset v(xwl14.nrt)={vdd} v(xwl14.nrd)={vdd} v(xwl14.nwt)={vdd} v(xwl14.sleepb)=0
+.nodeset v(xwl14.rd)=0 v(rwl14)=0 v(wwl14)=0 v(xwl14.nrs)={0.041*vdd}
+.nodeset v(rwlb14)={vdd} v(xwl14.nws)={0.041*vdd} v(xwl15.nwr)={vdd} v(xwl15.wd)=0
+.nodeset v(wwlb15)={vdd} v(xwl15.nrt)={vdd} v(xwl15.nrd)={vdd} v(xwl15.nwt)={vdd}
+.nodeset v(xwl15.sleepb)=0 v(xwl15.rd)=0 v(rwl15)=0 v(wwl15)=0
+.nodeset v(xwl15.nrs)={0.041*vdd} v(rwlb15)={vdd} v(xwl15.nws)={0.041*vdd} v(wbl0)=0
+.nodeset v(xwd0.wn)={vdd} v(xwd0.sleepb)=0 v(xwd0.ns)={0.040*vdd} v(xwd0.rbl)=0
+.nodeset v(wbl1)=0 v(xwd1.wn)={vdd} v(xwd1.sleepb)=0 v(xwd1.ns)={0.040*vdd}
+.nodeset v(xwd1.rbl)=0 v(wbl2)=0 v(xwd2.wn)={vdd} v(xwd2.sleepb)=0
+.nodeset v(xwd2.ns)={0.040*vdd} v(xwd2.rbl)=0 v(wbl3)=0 v(xwd3.wn)={vdd}
+.nodeset v(xwd3.sleepb)=0 v(xwd3.ns)={0.040*vdd} v(xwd3.rbl)=0 v(wbl4)=0
+.nodeset v(xwd4.wn)={vdd} v(xwd4.sleepb)=0 v(xwd4.ns)={0.040*vdd} v(xwd4.rbl)=0
+.nodeset v(wbl5)=0 v(xwd5.wn)={vdd} v(xwd5.sleepb)=0 v(xwd5.ns)={0.040*vdd}
+.nodeset v(xwd5.rbl)=0 v(wbl6)=0 v(xwd6.wn)={vdd} v(xwd6.sleepb)=0
+.nodeset v(xwd6.ns)={0.040*vdd} v(xwd6.rbl)=0 v(wbl7)=0 v(xwd7.wn)={vdd}
+.nodeset v(xwd7.sleepb)=0 v(xwd7.ns)={0.040*vdd} v(xwd7.rbl)=0 v(wbl8)=0
+.nodeset v(xwd8.wn)={vdd} v(xwd8.sleepb)=0 v(xwd8.ns)={0.040*vdd} v(xwd8.rbl)=0
+.nodeset v(wbl9)=0 v(xwd9.wn)={vdd} v(xwd9.sleepb)=0 v(xwd9.ns)={0.040*vdd}
+.nodeset v(xwd9.rbl)=0 v(wbl10)=0 v(xwd10.wn)={vdd} v(xwd10.sleepb)=0
+.nodeset v(xwd10.ns)={0.040*vdd} v(xwd10.rbl)=0 v(wbl11)=0 v(xwd11.wn)={vdd}
+.nodeset v(xwd11.sleepb)=0 v(xwd11.ns)={0.040*vdd} v(xwd11.rbl)=0 v(wbl12)=0
+.nodeset v(xwd12.wn)={vdd} v(xwd12.sleepb)=0 v(xwd12.ns)={0.040*vdd} v(xwd12.rbl)=0
+.nodeset v(wbl13)=0 v(xwd13.wn)={vdd} v(xwd13.sleepb)=0 v(xwd13.ns)={0.040*vdd}
+.nodeset v(xwd13.rbl)=0 v(wbl14)=0 v(xwd14.wn)={vdd} v(xwd14.sleepb)=0
+.nodeset v(xwd14.ns)={0.040*vdd} v(xwd14.rbl)=0 v(wbl15)=0 v(xwd15.wn)={vdd}
+.nodeset v(xwd15.sleepb)=0 v(xwd15.ns)={0.040*vdd} v(xwd15.rbl)=0 v(xrr0.z)={vdd}
+.nodeset v(q0)=0 v(xrr0.w)={vdd} v(xrr0.zb)=0 v(rbl0)=0
+.nodeset v(xrr0.y)={vdd} v(xrr0.renb)={vdd} v(xrr0.dl)=0 v(xrr1.z)={vdd}
+.nodeset v(q1)=0 v(xrr1.w)={vdd} v(xrr1.zb)=0 v(rbl1)=0
+.nodeset v(xrr1.y)={vdd} v(xrr1.renb)={vdd} v(xrr1.dl)=0 v(xrr2.z)={vdd}
+.nodeset v(q2)=0 v(xrr2.w)={vdd} v(xrr2.zb)=0 v(rbl2)=0
+.nodeset v(xrr2.y)={vdd} v(xrr2.renb)={vdd} v(xrr2.dl)=0 v(xrr3.z)={vdd}
+.nodeset v(q3)=0 v(xrr3.w)={vdd} v(xrr3.zb)=0 v(rbl3)=0
+.nodeset v(xrr3.y)={vdd} v(xrr3.renb)={vdd} v(xrr3.dl)=0 v(xrr4.z)={vdd}
+.nodeset v(q4)=0 v(xrr4.w)={vdd} v(xrr4.zb)=0 v(rbl4)=0
+.nodeset v(xrr4.y)={vdd} v(xrr4.renb)={vdd} v(xrr4.dl)=0 v(xrr5.z)={vdd}
+.nodeset v(q5)=0 v(xrr5.w)={vdd} v(xrr5.zb)=0 v(rbl5)=0
+.nodeset v(xrr5.y)={vdd} v(xrr5.renb)={vdd} v(xrr5.dl)=0 v(xrr6.z)={vdd}
+.nodeset v(q6)=0 v(xrr6.w)={vdd} v(xrr6.zb)=0 v(rbl6)=0
+.nodeset v(xrr6.y)={vdd} v(xrr6.renb)={vdd} v(xrr6.dl)=0 v(xrr7.z)={vdd}
+.nodeset v(q7)=0 v(xrr7.w)={vdd} v(xrr7.zb)=0 v(rbl7)=0
+.nodeset v(xrr7.y)={vdd} v(xrr7.renb)={vdd} v(xrr7.dl)=0 v(xrr8.z)={vdd}
+.nodeset v(q8)=0 v(xrr8.w)={vdd} v(xrr8.zb)=0 v(rbl8)=0
+.nodeset v(xrr8.y)={vdd} v(xrr8.renb)={vdd} v(xrr8.dl)=0 v(xrr9.z)={vdd}
+.nodeset v(q9)=0 v(xrr9.w)={vdd} v(xrr9.zb)=0 v(rbl9)=0
+.nodeset v(xrr9.y)={vdd} v(xrr9.renb)={vdd} v(xrr9.dl)=0 v(xrr10.z)={vdd}
+.nodeset v(q10)=0 v(xrr10.w)={vdd} v(xrr10.zb)=0 v(rbl10)=0
+.nodeset v(xrr10.y)={vdd} v(xrr10.renb)={vdd} v(xrr10.dl)=0 v(xrr11.z)={vdd}
+.nodeset v(q11)=0 v(xrr11.w)={vdd} v(xrr11.zb)=0 v(rbl11)=0
+.nodeset v(xrr11.y)={vdd} v(xrr11.renb)={vdd} v(xrr11.dl)=0 v(xrr12.z)={vdd}
+.nodeset v(q12)=0 v(xrr12.w)={vdd} v(xrr12.zb)=0 v(rbl12)=0
+.nodeset v(xrr12.y)={vdd} v(xrr12.renb)={vdd} v(xrr12.dl)=0 v(xrr13.z)={vdd}
+.nodeset v(q13)=0 v(xrr13.w)={vdd} v(xrr13.zb)=0 v(rbl13)=0
+.nodeset v(xrr13.y)={vdd} v(xrr13.renb)={vdd} v(xrr13.dl)=0 v(xrr14.z)={vdd}
+.nodeset v(q14)=0 v(xrr14.w)={vdd} v(xrr14.zb)=0 v(rbl14)=0
+.nodeset v(xrr14.y)={vdd} v(xrr14.renb)={vdd} v(xrr14.dl)=0 v(xrr15.z)={vdd}
+.nodeset v(q15)=0 v(xrr15.w)={vdd} v(xrr15.zb)=0 v(rbl15)=0
+.nodeset v(xrr15.y)={vdd} v(xrr15.renb)={vdd} v(xrr15.dl)=0

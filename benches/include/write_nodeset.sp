@@ -11,16 +11,17 @@
 .nodeset v(xfd.net4)=0 v(xfd.net8)={0.037*vdd} v(dl_n)=0 v(xfd.net1)={vdd}
 .nodeset v(xfd.net3)={0.964*vdd} v(xfd.net7)={vdd} v(xtrow.net3)=0 v(xtrow.net2)={vdd}
 .nodeset v(xtrow.net1)={0.053*vdd} v(row)={vdd} v(xtlo.net3)=0 v(xtlo.net2)={vdd}
-.nodeset v(low)=0 v(xtlo.net1)={vdd} v(xwd.sleepb)={vdd} v(xwd.wn)=0
-.nodeset v(xwd.ns)=0 v(wbl)={vdd} v(xwl.nrd)={vdd} v(xwl.nrs)={0.859*vdd}
-.nodeset v(xwl.nrt)={vdd} v(rwl)=0 v(xwl.rd)=0 v(rwlb)={vdd}
-.nodeset v(xwl.nwr)={vdd} v(xwl.nws)={0.859*vdd} v(xwl.nwt)={vdd} v(wwl)=0
-.nodeset v(xwl.wd)=0 v(wwlb)={vdd} v(xwl.sleepb)={vdd} v(xtwwl.net3)=0
-.nodeset v(xtwwl.net2)={vdd} v(wwl_off)=0 v(xtwwl.net1)={vdd} v(xtwwlb.net3)=0
-.nodeset v(xtwwlb.net2)={vdd} v(xtwwlb.net1)={0.053*vdd} v(wwlb_off)={vdd} v(xtrwl.net3)=0
-.nodeset v(xtrwl.net2)={vdd} v(rwl_off)=0 v(xtrwl.net1)={vdd} v(xtrwlb.net3)=0
-.nodeset v(xtrwlb.net2)={vdd} v(xtrwlb.net1)={0.053*vdd} v(rwlb_off)={vdd} v(xcell0.q)=0
-.nodeset v(rbl)=0 v(xcell1.q)=0 v(xcell2.q)=0 v(xcell3.q)=0
-.nodeset v(xcell4.q)=0 v(xcell5.q)=0 v(xcell6.q)=0 v(xcell7.q)=0
-.nodeset v(xcell8.q)=0 v(xcell9.q)=0 v(xcell10.q)=0 v(xcell11.q)=0
-.nodeset v(xcell12.q)=0 v(xcell13.q)=0 v(xcell14.q)=0 v(xcell15.q)=0
+.nodeset v(low)=0 v(xtlo.net1)={vdd} v(wbl)={vdd} v(xwd.wn)=0
+.nodeset v(xwd.sleepb)={vdd} v(xwd.ns)=0 v(xwd.rbl)=0 v(xwl.nwr)={vdd}
+.nodeset v(xwl.wd)=0 v(wwlb)={vdd} v(xwl.nrt)={vdd} v(xwl.nrd)={vdd}
+.nodeset v(xwl.nwt)={vdd} v(xwl.sleepb)={vdd} v(xwl.rd)=0 v(rwl)=0
+.nodeset v(wwl)=0 v(xwl.nrs)={0.859*vdd} v(rwlb)={vdd} v(xwl.nws)={0.859*vdd}
+.nodeset v(xtwwl.net3)=0 v(xtwwl.net2)={vdd} v(wwl_off)=0 v(xtwwl.net1)={vdd}
+.nodeset v(xtwwlb.net3)=0 v(xtwwlb.net2)={vdd} v(xtwwlb.net1)={0.053*vdd} v(wwlb_off)={vdd}
+.nodeset v(xtrwl.net3)=0 v(xtrwl.net2)={vdd} v(rwl_off)=0 v(xtrwl.net1)={vdd}
+.nodeset v(xtrwlb.net3)=0 v(xtrwlb.net2)={vdd} v(xtrwlb.net1)={0.053*vdd} v(rwlb_off)={vdd}
+.nodeset v(xcell0.q)=0 v(rbl)=0 v(xcell1.q)=0 v(xcell2.q)=0
+.nodeset v(xcell3.q)=0 v(xcell4.q)=0 v(xcell5.q)=0 v(xcell6.q)=0
+.nodeset v(xcell7.q)=0 v(xcell8.q)=0 v(xcell9.q)=0 v(xcell10.q)=0
+.nodeset v(xcell11.q)=0 v(xcell12.q)=0 v(xcell13.q)=0 v(xcell14.q)=0
+.nodeset v(xcell15.q)=0
