@@ -260,3 +260,50 @@ slower again (0.230 ns). The core is now drawn upside down, PMOS half at the
 lower VDD rail, with the output inverter above its VSS rail and the top VDD
 rail shared with the receiver. XB and Q are short again, and the drawn latch
 takes 0.208 ns against 0.179 ns at ss (17 %), 13 % at tt and 10 % at ff.
+
+## The read receiver missed its share of the read access (read receiver bench, ss)
+
+On the far column of the drawn array, RBL rises from 10 to 90 % in about
+1.6 ns at ss, and the receiver's 0.5 um bitline NMOS pulled Y down slowly
+through it. The drawn receiver took 0.695 ns from RBL at half supply to Q for
+the read of 1, and its schematic on the same extracted bitline 0.611 ns,
+against the receiver's 0.6 ns share of the read access. The bitline NMOS is
+now 1.0 um, which lowers the trip point toward the rising RBL and gives
+0.540 ns drawn (0.478 ns on the schematic). RBL never falls during a read,
+because it is held low between reads, so the read of 0 is now timed from the
+read enable, which is what opens the latch onto a low RBL. The disturb
+bench's copy of the receiver's bitline side and the array bench's receiver
+loads follow the new width.
+
+## The drawn row decoder was 2.8 times slower than its schematic (row decoder bench)
+
+The eight predecoded lines are about 100 um of Metal3 each, with 14 to 38 fF
+of wiring, and the first drawing drove them from single inverters and tapped
+them with long Metal2 runs across the bus. Four parallel inverters on every
+predecoded line and every address complement, interleaved lines and row gates
+moved next to the lines brought the drawn decoder to 26 to 30 % slower than
+its schematic. That is still over the 20 % that a drawn leaf may lose, and
+doc/attempts/decoder_drawn_delay.md records the attempts.
+
+## Mirrored rows left a pSD hole between them (abutment of the wordline drivers)
+
+Magic writes the implants of each instance, and where two rows mirrored about
+their shared VDD rail placed PMOS actives only 0.39 um apart, the two pSD
+layers left a gap under 0.25 um2 between them, which pSD.l refuses. Neither
+leaf's own DRC can see it. The drivers and the decoder now keep PMOS actives
+across the rail at least 0.48 um apart.
+
+## Two device sizes came out as one generated cell (control and power switch)
+
+The kit's generator gave the same cell name to a PMOS of 1.0 um in two
+fingers and one of 2.0 um in six, so the second call redrew the first, and
+the layout held the wrong device (DRC and LVS failed). Both scripts now name
+each generated cell after its size and keep it.
+
+## The replica's margin stages slowed with their wiring (control bench)
+
+With the replica's margin stages laid along the main 4 um channel of the
+control, the drawn CLKD fell 34 to 37 % later than on the schematic. They now
+sit in a short mirrored row under the VSS rail, and the drawn CLKD falls 17 to
+21 % later than the schematic's, which is the safe side: the data latches open
+later after the write wordline has fallen.
