@@ -36,19 +36,7 @@ set vdd_strap [expr {$tie_x + 1.15}]
 set well_x 6.2
 set width 24.0
 
-# round to the 5 nm grid
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc centred {layer x y half_x half_y} {
-    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-}
+source layout/shapes.tcl
 
 # map a row's own heights onto the block
 # Rows are mirrored in pairs: an even row has its VSS edge below, an odd row

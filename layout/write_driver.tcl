@@ -12,19 +12,7 @@ set x_dl 0.745
 set x_vss 1.95
 set x_rbl 3.23
 
-# round to the 5 nm grid
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc centred {layer x y half_x half_y} {
-    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-}
+source layout/shapes.tcl
 
 proc metal_half {w} { return [expr {max(0.08, ($w - 0.14) / 2.0)}] }
 proc poly_half {w} { return [expr {max($w, 0.3) / 2.0 + 0.18}] }
