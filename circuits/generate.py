@@ -145,6 +145,14 @@ def access_preset():
     return "\n".join(text) + "\n"
 
 
+def far_cell_preset():
+    text = [HEADER.format(title="Array data of the read receiver bench: X15_15 holds 1, every other cell 0")]
+    for row in range(ROWS):
+        terms = [term for column in range(COLUMNS) for term in cell_ic(row, column, int((row, column) == (15, 15)))]
+        text.append(wrap([".ic"] + terms))
+    return "\n".join(text) + "\n"
+
+
 def retention_preset():
     """Each cell preset through its node at ground, so the operating point is the settled sleep state."""
     text = [HEADER.format(title="Array data of the retention bench, all ones or all zeros by the parameter preset")]
@@ -180,6 +188,7 @@ def main():
     benches = {
         "access_preset.sp": access_preset(),
         "retention_preset.sp": retention_preset(),
+        "far_cell_preset.sp": far_cell_preset(),
         "storage_probes.sp": storage_probes(),
     }
     for folder, files in ((HERE, outputs), (HERE.parent / "benches" / "include", benches)):
