@@ -12,13 +12,13 @@
 
 // Defaults are the typical corner's delays in ns from the model bench.
 module havloop #(
-  parameter real T_CLK_WL     = 0.423,
-  parameter real T_WL_RBL     = 0.530,
-  parameter real T_RBL_Q      = 0.314,
-  parameter real T_CLK_REN    = 0.224,
-  parameter real T_REN_Q      = 0.162,
-  parameter real T_WRITE      = 0.504,
-  parameter real T_WAKE       = 2.241,
+  parameter real T_CLK_WL     = 0.518,
+  parameter real T_WL_RBL     = 0.551,
+  parameter real T_RBL_Q      = 0.241,
+  parameter real T_CLK_REN    = 0.288,
+  parameter real T_REN_Q      = 0.199,
+  parameter real T_WRITE      = 0.612,
+  parameter real T_WAKE       = 2.363,
   parameter real T_SETUP      = 0.10,
   parameter real T_HOLD       = 0.10,
   parameter real T_SLEEP_LEAD = 0.5,
