@@ -89,7 +89,7 @@ wake-up figure times.
 | Parameter | Value | Condition |
 |---|---|---|
 | Clock period | 20 ns at least | 50 % duty |
-| Setup of A, WE, D and SLEEP to the rising edge | at least 0.1 ns | 19.8 ps needed at worst (A and WE falling, ss, 85 C), schematic search without wire loads (`make input-timing`, see the sweeps) |
+| Setup of A, WE, D and SLEEP to the rising edge | at least 0.1 ns | 19.8 ps needed at worst (A and WE falling, ss, 85 C), schematic search without wire loads (`make input-timing`, see the sweeps), run before the periphery was drawn |
 | Hold of A, WE, D and SLEEP after the rising edge | at least 0.1 ns | 36.3 ps needed at worst (D and SLEEP rising, ss, 85 C), same search |
 | SLEEP falling before the first access after a sleep | at least 0.5 ns | the first read was correct down to 0.03 ns at ss (-20 C), in a search on the critical-path schematic |
 | SLEEP rising after the falling edge of the last access | from 0.1 ns | the word written in that cycle is kept (wake bench) |
@@ -98,53 +98,60 @@ wake-up figure times.
 
 Every figure below gives its corner and its source. The corners are tt
 (1.2 V, 27 C), ss (1.08 V, -20 C unless stated), ff (1.32 V, 85 C unless
-stated), sf and fs (1.08 V, 85 C), with the retention rail at 0.75 V.
-"Extracted" means that the bench simulated the array as drawn and extracted
-by Magic, "schematic" that it simulated the hand-written netlists with
-estimated wire loads, and "model" that the figure comes from the timed
+stated), sf and fs (1.08 V, 85 C), with the retention rail at 0.75 V. Every
+block of the macro is drawn. "Extracted" means that the bench simulated the
+drawn array and every drawn block that it reaches as extracted by Magic,
+"schematic cells" that its few cells are the hand-written cell netlist
+beside extracted periphery blocks, "critical path" the netlist that keeps
+rows 0 and 15 and column 15 as cells with each line loaded by its own
+extracted wiring, and "model" that the figure comes from the timed
 SystemVerilog model. Every figure comes from the sign-off run of commit
-1ca8aba (`.ci/run` on a clean clone), unless the table names another run.
+a3e679f (`.ci/run` on a clean clone), unless the table names another run.
 Figures over mismatch are the worst of 40 fixed-seed samples (5 for the
-retention current).
+retention current and the access over mismatch).
 
 | Parameter | Limit | Typical (tt) | Worst | Corner of the worst | Source |
 |---|---|---|---|---|---|
-| Read access, CLK to Q | at most 5 ns | 1.28 ns | 2.45 ns | ss, -20 C | extracted |
-| Read access of the model | within 15 % of the transistors | 1.27 ns | 2.43 ns (0.67 % from 2.44 ns) | ss, -20 C | model |
-| Write, write wordline to S and Q settled | at most 3 ns | 0.162 ns | 0.289 ns | ss, -20 C, sample 6 | schematic |
-| Wake-up, release to the first correct read | at most 30 ns | 1.36 ns | 2.26 ns | ss, -20 C | schematic, critical path |
-| Hold margin on the 0.75 V rail | at least 90 mV | 286.3 mV | 253.5 mV | fs, 85 C, sample 19 | schematic |
-| Hold margin on 0.75 V with VDD at 1.32 V | at least 90 mV | | 241.2 mV | fs, 85 C, sample 19 | schematic |
-| Cells flipped by a read | 0 | 0 | 0 | every corner | schematic |
-| Storage node to its trip point, first read of 1 after a wake | | | 264.8 mV | every corner, 40 samples each | schematic |
-| Storage node to its trip point, read gate on against RBL at VDD | | | 234.0 mV | every corner, 40 samples each | schematic |
-| Supply power, alternating write and read at 50 MHz | at most 200 uW | 42.9 uW | | tt | schematic, critical path |
-| Retention current from VRET | at most 400 nA | 35.1 nA (plot run) | 281.3 nA | ff, 85 C | extracted |
+| Read access, CLK to Q | at most 5 ns | 1.33 ns | 2.56 ns | ss, -20 C | extracted |
+| Read access over 5 mismatch samples | at most 5 ns | | 2.74 ns | ss, -20 C, sample 4 (`make montecarlo`, commit f4eb737) | extracted |
+| Read access of the model | within 15 % of the transistors | 1.31 ns | 2.53 ns (0.60 % from 2.55 ns) | ss, -20 C | model |
+| Write, write wordline to S and Q settled | at most 3 ns | 0.174 ns | 0.308 ns | ss, -20 C, sample 4 | schematic cells |
+| Wake-up, release to the first correct read | at most 30 ns | 1.84 ns | 3.47 ns | ss, -20 C | critical path |
+| Hold margin on the 0.75 V rail | at least 90 mV | 286.3 mV | 253.5 mV | fs, 85 C, sample 19 | schematic cell |
+| Hold margin on 0.75 V with VDD at 1.32 V | at least 90 mV | | 241.2 mV | fs, 85 C, sample 19 | schematic cell |
+| Cells flipped by a read | 0 | 0 | 0 | every corner | schematic cells |
+| Storage node to its trip point, first read of 1 after a wake | | | 249.2 mV | sf, sample 14 | schematic cells |
+| Storage node to its trip point, read gate on against RBL at VDD | | | 220.4 mV | fs, sample 38 | schematic cells |
+| Supply power, alternating write and read at 50 MHz | at most 200 uW | 73.5 uW | | tt | critical path |
+| Retention current from VRET | at most 400 nA | 6.63 nA | 280.8 nA | ff, 85 C | extracted |
 | Retention current with VDD at 1.08 V | at most 400 nA | | 302.5 nA | ff, 85 C | extracted |
-| Retention current over mismatch | at most 400 nA | | 329.2 nA | ff, 85 C, sample 3 of 5 | extracted |
-| VDDA below VRET in sleep | at most 20 mV | 0.039 mV | 1.25 mV | ff, 85 C | extracted |
-| Receiver current of an unread column, awake | at most 0.1 uA | 0.00017 uA | 0.0122 uA | ff, 85 C | schematic |
-| Bits read wrong, whole macro, 8 accesses | 0 | 0 | 0 | every corner | extracted array in the whole macro |
-| Slowest Q settling in that pattern | | 1.29 ns | 2.47 ns | ss, -20 C | extracted array in the whole macro |
+| Retention current over mismatch | at most 400 nA | | 326.1 nA | ff, 85 C, sample 5 of 5 | extracted |
+| Current from VRET, whole macro asleep | at most 400 nA | 6.38 nA | 281.0 nA | ff, 85 C | extracted |
+| VDDA below VRET in sleep | at most 20 mV | 0.040 mV | 1.25 mV | ff, 85 C | extracted |
+| Receiver current of an unread column, awake | at most 0.1 uA | 0.00017 uA | 0.0131 uA | ff, 85 C | schematic cells |
+| Bits read wrong, whole macro, 8 accesses | 0 | 0 | 0 | every corner | extracted |
+| Slowest Q settling in that pattern | | 1.33 ns | 2.58 ns | ss, -20 C | extracted |
 
-The typical retention current marked "plot run" comes from the runs of
-`make plots` on commit 03e6591. Typical figures over mismatch are the worst
-of the 40 samples at tt. The access rows hold at -20 C and 85 C at every
-corner, and the fastest read of the sign-off run is 0.79 ns at ff, -20 C.
-The access figure at ss depends on the simulator's time step: on one deck at
-ss, -20 C it read 2.4547 ns with steps of at most 0.1 ns, as the bench runs,
-and 2.4627 ns with steps of at most 0.05 ns, so take it as good to about
-10 ps. The model bench's transistor reference runs at 0.2 ns steps and reads
-2.442 ns at that corner.
+Typical figures over mismatch are the worst of the samples at tt. The access
+rows hold at -20 C and 85 C at every corner, and the fastest read of the
+sign-off run is 0.81 ns at ff, -20 C. Compared with the run of 1ca8aba, in
+which only the array was drawn, the drawn periphery and the extracted line
+loads made the read access at ss 0.10 ns slower, the first read after a wake
+1.2 ns slower and the supply power 31 uW higher. The access figure at ss
+depends on the simulator's time step by about 10 ps: on one deck at ss,
+-20 C it read 2.4547 ns with steps of at most 0.1 ns, as the bench runs, and
+2.4627 ns with steps of at most 0.05 ns (before the periphery was drawn).
 
 ![Read access against corner and temperature](access_corners.png)
 
 The plot above is drawn by `make plots` from the sign-off run of commit
-acf8f0a (extracted array), and the plots below from runs of `make plots` on
-commit 03e6591: the wake waveform from the wake bench at tt (schematic,
-critical path), the retention current from the retention bench at ff
-(extracted array), and the butterfly from the cell at tt and fs
-(schematic).
+acf8f0a (extracted array, schematic periphery), and the plots below from
+runs of `make plots` on commit 03e6591: the wake waveform from the wake
+bench at tt (schematic, critical path with the estimated line loads), the
+retention current from the retention bench at ff (extracted array), and the
+butterfly from the cell at tt and fs (schematic). The access and wake
+plots predate the drawn periphery and were not drawn again for it, so take
+their figures from the tables.
 
 ## Retention
 
@@ -172,6 +179,30 @@ the cell's two inverters. Every cell kept its data down to a retention rail of
 
 ![Hold butterfly at 0.75 V](butterfly.png)
 
+## Standby and sleep
+
+With the clock stopped low the macro draws only leakage. Awake, VDD feeds
+the periphery and, through the supply switch, the array; asleep, VDD feeds
+the periphery and VRET the array. The current into VRET is slightly negative
+while the macro is awake, because the retention switch leaks from the array
+rail back into VRET.
+
+| Corner | VDD, awake | VDD, asleep | VRET, asleep | Power asleep |
+|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 54.9 nA | 23.0 nA | 6.38 nA | 32.4 nW |
+| ss (1.08 V, -20 C) | 5.82 nA | 1.18 nA | 1.02 nA | 2.04 nW |
+| ff (1.32 V, 85 C) | 2.40 uA | 1.36 uA | 281.0 nA | 2.01 uW |
+| sf (1.08 V, 85 C) | 516 nA | 371 nA | 16.8 nA | 413 nW |
+| fs (1.08 V, 85 C) | 304 nA | 139 nA | 113.0 nA | 235 nW |
+
+These come from the standby bench (`make standby`) on commit f4eb737, whose
+circuits and layouts are those of the sign-off run above: the whole macro
+with every block drawn and extracted, every cell holding 1 (the worse value
+for VRET), 200 us awake and then 200 us asleep, each current averaged over
+the last 100 us of its state. At ff the sleeping periphery draws five times
+what the array draws from VRET, so at the hot corners most of the sleep power
+goes into the periphery's leakage from VDD.
+
 ## Timed model
 
 model/havloop.sv is a timed SystemVerilog model with the macro's ports and
@@ -187,20 +218,22 @@ corner that you simulate:
 
 | Parameter (ns) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| T_CLK_WL | 0.423 | 0.672 | 0.303 | 0.537 | 0.542 |
-| T_WL_RBL | 0.530 | 0.984 | 0.344 | 0.656 | 0.721 |
-| T_RBL_Q | 0.314 | 0.770 | 0.159 | 0.446 | 0.356 |
-| T_CLK_REN | 0.224 | 0.342 | 0.168 | 0.279 | 0.290 |
-| T_REN_Q | 0.162 | 0.276 | 0.106 | 0.203 | 0.202 |
-| T_WRITE | 0.504 | 0.797 | 0.364 | 0.635 | 0.653 |
-| T_WAKE | 2.241 | 2.744 | 1.816 | 2.210 | 2.614 |
-| Model access (read of 1) | 1.267 | 2.426 | 0.806 | 1.639 | 1.619 |
-| Extracted array (read of 1) | 1.280 | 2.442 | 0.818 | 1.651 | 1.637 |
-| Model against transistors | 1.02 % | 0.67 % | 1.46 % | 0.71 % | 1.10 % |
+| T_CLK_WL | 0.518 | 0.848 | 0.362 | 0.655 | 0.671 |
+| T_WL_RBL | 0.551 | 1.019 | 0.359 | 0.681 | 0.754 |
+| T_RBL_Q | 0.241 | 0.667 | 0.097 | 0.354 | 0.247 |
+| T_CLK_REN | 0.288 | 0.452 | 0.210 | 0.358 | 0.377 |
+| T_REN_Q | 0.199 | 0.354 | 0.127 | 0.251 | 0.250 |
+| T_WRITE | 0.612 | 0.999 | 0.431 | 0.773 | 0.796 |
+| T_WAKE | 2.363 | 2.944 | 1.892 | 2.344 | 2.775 |
+| Model access (read of 1) | 1.311 | 2.533 | 0.818 | 1.690 | 1.672 |
+| Extracted array and periphery (read of 1) | 1.325 | 2.548 | 0.829 | 1.707 | 1.691 |
+| Model against transistors | 1.08 % | 0.60 % | 1.31 % | 1.02 % | 1.11 % |
 
-The corners are those of the electrical characteristics (ss at -20 C). The
-defaults of the model are the tt column, with T_SETUP and T_HOLD at 0.1 ns,
-T_SLEEP_LEAD at 0.5 ns and V_RET_MIN at 0.31 V.
+These come from the model bench in the sign-off run of a3e679f, with every
+block drawn and extracted. The corners are those of the electrical
+characteristics (ss at -20 C). The defaults of the model are the tt column,
+with T_SETUP and T_HOLD at 0.1 ns, T_SLEEP_LEAD at 0.5 ns and V_RET_MIN at
+0.31 V.
 
 ## Self-test
 

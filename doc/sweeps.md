@@ -33,6 +33,33 @@ typed-out guesses, and its data flip-flop is another kit cell, which changes
 the mismatch draw of every sample. The 1,000-sample write run was not
 repeated on the changed bench.
 
+The 1,000-sample runs predate the drawn periphery and were not repeated on
+it.
+
+## Read access over mismatch
+
+`make montecarlo` also runs the access bench over 5 fixed-seed mismatch
+samples at ss and both temperatures (row read_access_mismatch of
+`benches/sweeps.toml`), on the extracted array and periphery. It ran with
+`-j 6` on commit f4eb737, whose circuits and layouts are those of the
+sign-off run of a3e679f.
+
+| Temperature | Nominal | Samples | Worst sample |
+|---|---|---|---|
+| -20 C | 2.5568 ns | 5 | 2.7365 ns (sample 4), the best 2.6399 ns |
+| 85 C | 2.4122 ns | 5 | 2.5830 ns (sample 4), the best 2.4783 ns |
+
+Every sample met the 5 ns limit.
+
+## Standby and sleep currents
+
+`make standby` runs the standby bench at every corner (the whole macro with
+every block drawn and extracted, clock stopped low, every cell holding 1,
+200 us awake and then 200 us asleep, each current averaged over the last
+100 us of its state), on commit f4eb737. The datasheet gives the table; the
+largest current from VRET is 281.0 nA at ff, 85 C, and the largest sleep
+power 2.01 uW there.
+
 ## Full pattern
 
 `make fullpattern` writes every word with its own value and reads all 16

@@ -116,3 +116,18 @@ reading. Every long deck now starts from guesses, and longer time steps
 understate the access time. Below 150 CPU-minutes on the machine of these
 runs would need about a third less, which only fewer runs than the rows ask
 for or a cheaper whole-macro pattern would give.
+
+## Attempt 6: configurations side by side, with every block drawn (commit a3e679f)
+
+The budget became 30 minutes on 8 cores and 180 CPU-minutes for the whole
+`.ci/run`, so that a machine of 2 cores still lands within CI's 120 minutes.
+tests/signoff.sh now runs the macro's configuration on all cores but one and
+the drawn blocks' configurations one after another on the last, instead of
+one configuration after another. With every block drawn and extracted, the
+standby bench added at tt and ff, and eight block configurations, `.ci/run`
+on a clean clone took 24 minutes 26 s and 169 CPU-minutes of user and system
+time on 8 cores: the macro's configuration 9,177 CPU-s (153 CPU-minutes),
+the block configurations 919 CPU-s (15 CPU-minutes), and the tests before
+the sign-off about 47 s. The budget is met, and the item is closed. The
+benches that did not change in this work (hold, flow, bist) took 3.3, 1.4
+and 0.0 minutes, against which another machine's run can be scaled.
