@@ -106,7 +106,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 layout:
 	@for block in $(LAYOUTS); do echo "layout: $$block"; $(MAGIC) layout/$$block.tcl < /dev/null || exit 1; done
 
-# pictures of the array and of one pair of cells
+# pictures of the array, of one pair of cells and of the leaves against the array
 layout-plots: layout
 	$${PYTHON_EXE:-python3} layout/plot.py
 
@@ -149,10 +149,8 @@ fullpattern: layout
 	signoff sim benches/sweeps.toml fullpattern -j $(JOBS) --out build/sweeps/fullpattern
 
 # standby and sleep currents of the whole macro at every corner, for the datasheet, outside CI
-STANDBY_CORNERS := tt ss ff sf fs
 standby: layout
-	for corner in $(STANDBY_CORNERS); do \
-	  signoff sim $(CONFIG) standby --corner $$corner --out build/sweeps/standby-$$corner || exit 1; done
+	signoff sim $(CONFIG) standby --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/sweeps/standby
 
 # datasheet plots from simulation runs, outside CI
 VALUES ?= build/signoff/havloop/spec/values.csv
