@@ -122,9 +122,12 @@ row high and meets the array's left edge with its four wordlines on the
 array's Metal2 tracks; the decoder carries the 16 row gates at the same
 pitch, with the predecoders below row 0. The write driver, the read receiver
 and the data latch are one column wide and stack below each column, with a
-2.0 um gap at each tie column, WBL and RBL on the array's Metal3 tracks, and
-DL and Q on Metal3 tracks of their own (DL at 0.745 um, Q at 0.32 um from
-the column's left edge). The power switch sits on the array's upper edge,
+2.0 um gap at each tie column, and WBL and RBL on the array's Metal3
+tracks. DL runs on Metal3 at 0.745 um from the column's left edge, from the
+data latch up through the receiver to the write driver. Q leaves the
+receiver's lower edge on Metal3 at 0.32 um, where the data latch below has
+no pass-through for it, so the assembly must still bring Q past the latches
+(on Metal4, for example). The power switch sits on the array's upper edge,
 and the control has a free footprint. Each leaf ties its own substrate and
 n-well.
 
