@@ -213,9 +213,10 @@ scratch decks built from the landed blocks.
        the line holds, access on two reads with preset data, KLU and trimmed
        transients in the long benches, and faults aimed at one-corner rows.
      - bench table of the README, .ci/run time and the CPU line of
-       tests/signoff.sh. Closed: in the run of a3e679f, with every block
-       drawn, `.ci/run` took 24 minutes 26 s and 169 CPU-minutes, within
-       the 30 minutes and 180 CPU-minutes that CI has (finding 25).
+       tests/signoff.sh. Open, as finding 25: with every block drawn,
+       `.ci/run` took 24 minutes 26 s and 169 CPU-minutes in the run of
+       a3e679f and 26 minutes 55 s and 185 CPU-minutes in the run of
+       690bd96, against 30 minutes and 180 CPU-minutes.
    * - 16
      - A must-fail case of the measurement tests passed on any error line.
      - minor
@@ -274,7 +275,7 @@ Review of the plan for the drawn array
        fault aims at a one-corner project row (retention_rail_tt,
        read_access_tt, model_access_tt), and the model bench runs the
        extracted array beside its block decks.
-     - bench table of the README, .ci/run time. Closed, as for 15.
+     - bench table of the README, .ci/run time. Open, as for 15.
    * - 21
      - A keeper on RBL would return the previous word for a read that selects
        no row, so March C- would miss a dead row.
@@ -453,10 +454,12 @@ reviewed against it. The numbers follow those of that review.
      - The configurations run side by side under one count of cores
        (tests/signoff.sh), and the standby bench runs awake and asleep in one
        run at tt and ff only.
-     - Closed: in the run of a3e679f `.ci/run` took 24 minutes 26 s and
-       169 CPU-minutes on 8 cores, the macro's configuration 153
-       CPU-minutes on seven cores and the eight drawn blocks' configurations
-       15 CPU-minutes on the eighth. The README's bench table gives each
+     - Open: in the run of a3e679f `.ci/run` took 24 minutes 26 s and
+       169 CPU-minutes on 8 cores (the macro's configuration 153
+       CPU-minutes on seven cores, the eight drawn blocks' configurations
+       15 CPU-minutes on the eighth), and in the last run, of 690bd96 with
+       the same decks, 26 minutes 55 s and 185 CPU-minutes, over the 180
+       (pending row ci_cpu_budget). The README's bench table gives each
        bench's time.
    * - 26
      - The stock power grid reaches neither a macro's Metal4 pins nor a net

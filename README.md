@@ -29,8 +29,9 @@ latched SLEEP ──► power switch: VDD or VRET ──► VDDA (array rail)   
 
 ## Results
 
-The figures below come from the sign-off run of commit a3e679f: `.ci/run`
-on a clean clone with nothing beside it and an empty HOME, which ran
+The figures below come from the sign-off runs of commits a3e679f and
+690bd96, which printed the same figures: `.ci/run` on a clean clone with
+nothing beside it and an empty HOME, which ran
 `signoff run` on signoff/havloop.toml beside the configurations of the eight
 drawn blocks. Every block of the macro is drawn, and every bench simulates
 each block that it reaches as drawn and extracted by Magic (capacitance
@@ -306,17 +307,22 @@ eighth (`tests/signoff.sh`).
 | planted faults | output latch (access bench at tt, model bench at tt), retention phase, March direction | 4 | 1.3 to 129 s | 5.4 min |
 | drawn blocks' configurations | DRC, LVS and extraction of each block, and its row (array_read, wordline_driver, row_decoder, write_driver, read_receiver, input_latch, switch_wake, control_timing) at 3 corners | 8 configurations, 24 runs | 17 to 251 s a configuration | 15.3 CPU-minutes on one core, beside the macro |
 
-The whole `.ci/run` took 24 minutes 26 s (1,463 s in its own count) and 169
-CPU-minutes of user and system time (166 min 40 s and 2 min 28 s), within
-the 30 minutes and 180 CPU-minutes that CI has. Of that, the sign-off of
-every configuration took 1,416 s and 10,096 CPU-s (168 CPU-minutes): the
-macro's configuration 9,177 CPU-s (153 CPU-minutes, its rows 1,285 s and its
-planted faults 130 s of wall time), and the eight drawn blocks' configurations
-919 CPU-s (15 CPU-minutes) beside it. To scale these figures to another
-machine, compare the benches that did not change in this work: hold took
-240 runs of 0.8 s, the flow 83 s and the bist bench 0.9 s. On a machine of 2
-cores the macro's configuration gets one core and the blocks' configurations
-the other.
+The whole `.ci/run` of a3e679f took 24 minutes 26 s (1,463 s in its own
+count) and 169 CPU-minutes of user and system time (166 min 40 s and 2 min
+28 s), within the 30 minutes and 180 CPU-minutes that CI has. Of that, the
+sign-off of every configuration took 1,416 s and 10,096 CPU-s (168
+CPU-minutes): the macro's configuration 9,177 CPU-s (153 CPU-minutes, its
+rows 1,285 s and its planted faults 130 s of wall time), and the eight drawn
+blocks' configurations 919 CPU-s (15 CPU-minutes) beside it. The last run,
+of 690bd96 with the same decks, took 26 minutes 55 s and 185 CPU-minutes
+(182 min 23 s and 2 min 42 s), over the 180 CPU-minutes: the benches ran
+up to 15 % slower than in the run before (the pattern 13 %, the unchanged
+hold bench 6 %) and none faster, so single runs on this machine differ by
+about a tenth. To scale these figures to another machine, compare
+the benches that did not change in this work: hold took 240 runs of 0.8 s
+(3.3 and 3.5 minutes in the two runs), the flow 83 and 103 s and the bist
+bench 0.9 and 0.5 s. On a machine of 2 cores the macro's configuration gets
+one core and the blocks' configurations the other.
 
 No bench needs more than the default 30 minutes. `tests/measures.sh` feeds
 every bench's measurement with synthetic waveforms of known answer (77
@@ -332,12 +338,13 @@ and of the plot reader also ran and passed in that run.
 
 Everything that is not met is listed in `signoff/pending`, which CI prints.
 Every row of the specification is met, and every configuration ends in
-SIGNOFF PASS. The one open item is a budget of the drawn periphery: the
-drawn row decoder is 26 to 30 % slower than its schematic on its own row
-(0.554 against 0.427 ns at ss), over the 20 % that a drawn leaf may lose,
-although its row meets its 10 ns limit with a wide margin. The three
-recorded attempts are in
+SIGNOFF PASS. Two items are open. The CPU budget of CI was met in the run of
+a3e679f (169 CPU-minutes and 24 minutes 26 s against 180 and 30) and missed
+by 5 CPU-minutes in the last run, of 690bd96 (185 CPU-minutes and 26 minutes
+55 s), with the same decks; the record of its attempts is in
+[doc/attempts/ci_cpu_budget.md](doc/attempts/ci_cpu_budget.md). The drawn
+row decoder is 26 to 30 % slower than its schematic on its own row (0.554
+against 0.427 ns at ss), over the 20 % that a drawn leaf may lose, although
+its row meets its 10 ns limit with a wide margin; its three recorded
+attempts are in
 [doc/attempts/decoder_drawn_delay.md](doc/attempts/decoder_drawn_delay.md).
-The CPU budget of CI, open since the model and the controller were added,
-is met in the run above, and its record is in
-[doc/attempts/ci_cpu_budget.md](doc/attempts/ci_cpu_budget.md).

@@ -117,7 +117,7 @@ understate the access time. Below 150 CPU-minutes on the machine of these
 runs would need about a third less, which only fewer runs than the rows ask
 for or a cheaper whole-macro pattern would give.
 
-## Attempt 6: configurations side by side, with every block drawn (commit a3e679f)
+## Attempt 6: configurations side by side, with every block drawn (commits a3e679f and 690bd96)
 
 The budget became 30 minutes on 8 cores and 180 CPU-minutes for the whole
 `.ci/run`, so that a machine of 2 cores still lands within CI's 120 minutes.
@@ -128,6 +128,12 @@ standby bench added at tt and ff, and eight block configurations, `.ci/run`
 on a clean clone took 24 minutes 26 s and 169 CPU-minutes of user and system
 time on 8 cores: the macro's configuration 9,177 CPU-s (153 CPU-minutes),
 the block configurations 919 CPU-s (15 CPU-minutes), and the tests before
-the sign-off about 47 s. The budget is met, and the item is closed. The
-benches that did not change in this work (hold, flow, bist) took 3.3, 1.4
-and 0.0 minutes, against which another machine's run can be scaled.
+the sign-off about 47 s, which meets the budget. A last run on a clean
+clone of 690bd96, with the same decks and the same figures, took 26 minutes
+55 s and 185 CPU-minutes (the macro's configuration 167 CPU-minutes, the
+block configurations 17), which misses it by 5 CPU-minutes: the benches ran
+up to 15 % slower than in the run before and none faster, the unchanged ones
+too (hold 3.5 against 3.3 minutes, the flow 103 against 83 s). The item stays open. What
+is left to try is the time step of the block benches that load the
+extracted array (10 ps for runs of up to 9 ns, about 15 CPU-minutes in all),
+which would cut the run beside the macro's without touching a check.
