@@ -106,7 +106,8 @@ beside extracted periphery blocks, "critical path" the netlist that keeps
 rows 0 and 15 and column 15 as cells with each line loaded by its own
 extracted wiring, and "model" that the figure comes from the timed
 SystemVerilog model. Every figure comes from the sign-off run of commit
-a3e679f (`.ci/run` on a clean clone), unless the table names another run.
+a3e679f (`.ci/run` on a clean clone; the run of 690bd96 printed the same),
+unless the table names another run.
 Figures over mismatch are the worst of 40 fixed-seed samples (5 for the
 retention current and the access over mismatch).
 
