@@ -133,7 +133,13 @@ clone of 690bd96, with the same decks and the same figures, took 26 minutes
 55 s and 185 CPU-minutes (the macro's configuration 167 CPU-minutes, the
 block configurations 17), which misses it by 5 CPU-minutes: the benches ran
 up to 15 % slower than in the run before and none faster, the unchanged ones
-too (hold 3.5 against 3.3 minutes, the flow 103 against 83 s). The item stays open. What
-is left to try is the time step of the block benches that load the
-extracted array (10 ps for runs of up to 9 ns, about 15 CPU-minutes in all),
-which would cut the run beside the macro's without touching a check.
+too (hold 3.5 against 3.3 minutes, the flow 103 against 83 s). The item stays open.
+
+A trial after that run, not kept, took the time step of the three block
+benches with the longest runs from 10 ps to 50 ps (power switch) and 20 ps
+(write driver, read receiver): their rows moved by at most 0.7 % (2.854 to
+2.868 ns, 0.3659 to 0.3684 ns, 0.5403 to 0.5402 ns at ss) and their runs
+took 139, 97 and 98 s in place of about 251, 178 and 127 s, which saves
+about 4 CPU-minutes, a fifth of the gap between the two runs. The macro's own
+benches remain the bulk (153 to 167 CPU-minutes), and their run counts are
+fixed by the rows.
