@@ -140,6 +140,6 @@ benches with the longest runs from 10 ps to 50 ps (power switch) and 20 ps
 (write driver, read receiver): their rows moved by at most 0.7 % (2.854 to
 2.868 ns, 0.3659 to 0.3684 ns, 0.5403 to 0.5402 ns at ss) and their runs
 took 139, 97 and 98 s in place of about 251, 178 and 127 s, which saves
-about 4 CPU-minutes, a quarter of the difference between the two runs. The macro's own
-benches remain the bulk (153 to 167 CPU-minutes), and their run counts are
-fixed by the rows.
+about 4 CPU-minutes, a quarter of the difference between the two runs. The
+macro's own benches remain the bulk (153 to 167 CPU-minutes), and their run
+counts are fixed by the rows.
