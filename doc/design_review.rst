@@ -458,8 +458,9 @@ reviewed against it. The numbers follow those of that review.
        169 CPU-minutes on 8 cores (the macro's configuration 153
        CPU-minutes on seven cores, the eight drawn blocks' configurations
        15 CPU-minutes on the eighth), and in the last run, of 690bd96 with
-       the same decks, 26 minutes 55 s and 185 CPU-minutes, over the 180
-       (pending row ci_cpu_budget). The README's bench table gives each
+       the same decks, 26 minutes 55 s and 185 CPU-minutes, and of 8cbc166
+       29 minutes 7 s and 203 CPU-minutes, over the 180 (pending row
+       ci_cpu_budget). The README's bench table gives each
        bench's time.
    * - 26
      - The stock power grid reaches neither a macro's Metal4 pins nor a net

@@ -318,10 +318,13 @@ of 690bd96 with the same decks, took 26 minutes 55 s and 185 CPU-minutes
 (182 min 23 s and 2 min 42 s), over the 180 CPU-minutes: the benches ran
 up to 15 % slower than in the run before (the pattern 13 %, the unchanged
 hold bench 6 %) and none faster, so single runs on this machine differ by
-about a tenth. To scale these figures to another machine, compare
-the benches that did not change in this work: hold took 240 runs of 0.8 s
-(3.3 and 3.5 minutes in the two runs), the flow 83 and 103 s and the bist
-bench 0.9 and 0.5 s. On a machine of 2 cores the macro's configuration gets
+about a tenth. A third run, of 8cbc166 (documents and a comment changed
+since), printed the same figures again and took 29 minutes 7 s and 203
+CPU-minutes (200 min 12 s and 2 min 45 s), with the pattern at 483 s a run
+against 396 s. To scale these figures to another machine, compare the
+benches that did not change in this work: hold took 240 runs of 0.8 to
+0.9 s (3.3, 3.5 and 3.6 minutes in the three runs), the flow 83, 103 and
+103 s and the bist bench under 1 s. On a machine of 2 cores the macro's configuration gets
 one core and the blocks' configurations the other.
 
 No bench needs more than the default 30 minutes. `tests/measures.sh` feeds
@@ -340,8 +343,8 @@ Everything that is not met is listed in `signoff/pending`, which CI prints.
 Every row of the specification is met, and every configuration ends in
 SIGNOFF PASS. Two items are open. The CPU budget of CI was met in the run of
 a3e679f (169 CPU-minutes and 24 minutes 26 s against 180 and 30) and missed
-by 5 CPU-minutes in the last run, of 690bd96 (185 CPU-minutes and 26 minutes
-55 s), with the same decks; the record of its attempts is in
+in the two runs after it with the same decks (185 CPU-minutes and 26 minutes
+55 s for 690bd96, 203 CPU-minutes and 29 minutes 7 s for 8cbc166); the record of its attempts is in
 [doc/attempts/ci_cpu_budget.md](doc/attempts/ci_cpu_budget.md). The drawn
 row decoder is 26 to 30 % slower than its schematic on its own row (0.554
 against 0.427 ns at ss), over the 20 % that a drawn leaf may lose, although

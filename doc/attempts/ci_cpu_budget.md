@@ -143,3 +143,9 @@ took 139, 97 and 98 s in place of about 251, 178 and 127 s, which saves
 about 4 CPU-minutes, a quarter of the difference between the two runs. The
 macro's own benches remain the bulk (153 to 167 CPU-minutes), and their run
 counts are fixed by the rows.
+
+A third run on a clean clone of 8cbc166, whose decks are those of the two
+runs before, printed the same figures and took 29 minutes 7 s and 203
+CPU-minutes, with the unchanged hold bench at 3.6 minutes and the pattern at
+483 s a run against 396 s. The three runs span 169 to 203 CPU-minutes on the
+same decks, so the budget of 180 is met only on this machine's faster days.
