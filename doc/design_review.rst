@@ -505,7 +505,7 @@ Review of the assembled macro and its views
 -------------------------------------------
 
 The assembled macro, its benches and its views were read and run on scratch
-decks before they were signed off. These cases are numbered V1 to V4.
+decks before they were signed off. These cases are numbered V1 to V5.
 
 .. list-table::
    :header-rows: 1
@@ -549,13 +549,13 @@ decks before they were signed off. These cases are numbered V1 to V4.
    * - V3
      - The datasheet's setup and hold of 0.1 ns, and the model's T_SETUP and
        T_HOLD, came from a search on the schematic before the periphery was
-       drawn. On the extracted assembled macro at ss, D needs 0.150 ns of
-       hold, A and WE 0.103 ns, and SLEEP must rise 0.647 ns before the
+       drawn. On the extracted assembled macro at ss, D needs 0.216 ns of
+       hold, A and WE 0.141 ns, and SLEEP must rise 0.657 ns before the
        edge that it blocks.
      - major
      - The Liberty views carry the searched figures, so a chip's timing
        holds them, and the datasheet's timing table takes them with margin
-       (hold 0.15 and 0.2 ns, SLEEP setup 0.7 ns).
+       (hold 0.15 and 0.25 ns, SLEEP setup 0.7 ns).
      - liberty/summary.md (make liberty, outside CI). Open for the timed
        model, which still checks 0.1 ns (signoff/pending,
        model_input_timing).
@@ -573,3 +573,9 @@ decks before they were signed off. These cases are numbered V1 to V4.
        difference. A cold ff view is not built.
      - access bench at ff and both temperatures; the flow's row
        bist_hold_fast.
+   * - V5
+     - At ss, D rising at the slow view's 0.150 ns hold was written: its search
+       moved the address too.
+     - major
+     - One input moving per search; closing runs at final offsets.
+     - row liberty_data_hold.

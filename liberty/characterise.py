@@ -7,6 +7,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import measure
@@ -16,6 +18,7 @@ sys.path.insert(0, str(measure.ROOT / "sweeps"))
 sys.path.insert(0, str(measure.ROOT / "benches"))
 from input_timing import bisect  # noqa: E402
 import make_nodesets  # noqa: E402
+import constraints  # noqa: E402
 
 ROOT = measure.ROOT
 RECORD = "liberty.json"
@@ -23,6 +26,13 @@ RECORD = "liberty.json"
 # every driven edge, 20 to 80 %, and its straight ramp from rail to rail
 SLEW_NS = 0.1
 RAMP_NS = SLEW_NS / (measure.UPPER - measure.LOWER)
+# A sharper edge on the input under test, CLK keeping its own: a data bit
+# rising on an edge of 0.02 ns reached its latch sooner and needed more hold
+# than on the view's 0.1 ns (at ss, D rising 0.169 ns after CLK was taken on
+# the sharp edge and kept out on the view's), while a sharp CLK closed the
+# latches sooner. The sharp edge is a fifth of the view's slew.
+SHARP_SLEW_NS = 0.02
+SHARP_RAMP_NS = SHARP_SLEW_NS / (measure.UPPER - measure.LOWER)
 
 # output loads: below and above an sg13g2_buf_1 input (2.3 fF), and a long wire
 LOADS_PF = (0.001, 0.01, 0.05)
@@ -35,14 +45,12 @@ FIRST_EDGE_NS = 3.0
 ARC_STEP_NS = 0.1
 SEARCH_STEP_NS = 1.0
 
-# The searches of WE, A and D judge verdicts, not delays, at reltol 1e-3
-# rather than the 1e-4 of every other run, which halved their time points. The
-# SLEEP search stays at 1e-4: at 1e-3 its sleep entry at ss stopped twice on a
-# time step too small, in a receiver's keeper. Where it finished at 1e-3, its
-# figures matched those at 1e-4 at ss and differed by one final step (9.8 ps)
-# at tt.
+# Every search runs at the project's reltol of 1e-4. The searches of WE, A and
+# D once ran at 1e-3, which halved their time points, but a verdict is a race
+# between an input and a latch's clock: at ss, D rising 0.150 ns after CLK
+# stayed out of its latch at 1e-3 and was taken at 1e-4 (its latch output
+# rose 0.61 ns after CLK, and 0.54 ns at 1e-5).
 OPTIONS = ".options klu"
-SEARCH_OPTIONS = ".options klu reltol=1e-3"
 
 # Q is judged this long after each rising edge, after CLK has fallen and the
 # output latch has closed, and before any input moves for the next edge.
@@ -56,6 +64,15 @@ SETTLE_NS = 17.0
 # blocked it, so its bracket reaches 2.2 ns before the edge (9.8 ps at the end).
 BRACKET_NS = (-0.3, 0.3)
 STEPS = 6
+# The data and address latches close only as CLKD rises, about 0.32 ns after
+# CLK at ss, so their holds may lie near or past 0.3 ns: their bracket is
+# twice as wide, halved once more (9.4 ps at the end).
+LATCH_BRACKET_NS = (-0.6, 0.6)
+LATCH_STEPS = 7
+# A closing run checks every found figure again with every key of its group at
+# its final offset; a key that fails there moves one final bracket width
+# further, at most this many times.
+CLOSING_ROUNDS = 12
 SLEEP_BRACKET_NS = (-2.2, 0.3)
 SLEEP_STEPS = 8
 
@@ -168,17 +185,18 @@ def environment():
     return values
 
 
-def ramp_points(initial, changes, supply):
-    """PWL points of a rail-to-rail input: initial level, then each change centred on its time (ns)."""
+def ramp_points(initial, changes, supply, ramp=RAMP_NS):
+    """PWL points of a rail-to-rail input: initial level, then each change centred on its time (ns),
+    each a straight ramp of ramp ns from rail to rail."""
     points = [(0.0, initial * supply)]
     level = initial
     for moment, new in sorted(changes):
         if new == level:
             continue
-        start = moment - RAMP_NS / 2
+        start = moment - ramp / 2
         if start <= points[-1][0]:
             raise Failure(f"changes at {moment:g} ns overlap")
-        points += [(start, level * supply), (start + RAMP_NS, new * supply)]
+        points += [(start, level * supply), (start + ramp, new * supply)]
         level = new
     return " ".join(f"{moment:.6f}n {value:.6g}" for moment, value in points)
 
@@ -350,6 +368,122 @@ def leakage(env, netlist):
     record(env, netlist, "leakage", found)
 
 
+# the view's hold of D against the extracted macro
+
+# The word written and the word that D turns to after the edge: half the bits
+# rise and half fall, each at its own pin's hold in the view.
+HOLD_OLD, HOLD_NEW = 0x0F0F, 0xF0F0
+# Q loaded as by one sg13g2_buf_1 input each
+HOLD_LOAD_PF = 0.0023
+# a D change must cross half supply within this of its place in the view
+PLACED_PS = 1.0
+
+
+def data_hold_changes(view, old, new):
+    """Each D bit's change (ns after the edge, new level) at its pin's hold in the view, rising
+    bits at the rising hold and falling ones at the falling hold; bits that keep their level
+    have none."""
+    changes = {}
+    for bit in range(BITS):
+        before, after = (old >> bit) & 1, (new >> bit) & 1
+        if before == after:
+            continue
+        pin = f"D{bit}"
+        if pin not in view:
+            raise Failure(f"the view has no constraint of {pin}")
+        changes[bit] = (view[pin]["hold_rise" if after else "hold_fall"], after)
+    return changes
+
+
+def wrong_bits(seen, expected):
+    """Bits of the probed rows that differ from the expected words after the access; a row
+    without probes fails."""
+    count = 0
+    for row, value in expected.items():
+        if row not in seen["stored_after"]:
+            raise Failure(f"row {row} has no stored word")
+        count += bin(seen["stored_after"][row] ^ value).count("1")
+    return count
+
+
+def placed(columns, changes, clock, supply):
+    """Each changing D bit's crossing of half supply after the clock edge, in ns; it must cross
+    once in its direction within 1 ns of the edge and lie where its change was put."""
+    found = {}
+    for bit, (offset, level) in changes.items():
+        direction = "rise" if level else "fall"
+        moments = [moment for moment in measure.crossings(columns["time"], measure.column(columns, f"v(d{bit})"),
+                                                          supply / 2, direction) if abs(moment - clock) < 1e-9]
+        if len(moments) != 1:
+            raise Failure(f"D{bit} crosses {len(moments)} times near the edge, not once")
+        found[bit] = 1e9 * (moments[0] - clock)
+        if abs(found[bit] - offset) * 1e3 > PLACED_PS:
+            raise Failure(f"D{bit} crosses {found[bit]:.4f} ns after CLK, not {offset:.4f} ns")
+    return found
+
+
+def data_hold(env, netlist):
+    """Three writes of HOLD_OLD to row 0, every row preset to 0, A and WE held and SLEEP low. After
+    the first edge every changing D bit turns to HOLD_NEW at once, at the latest hold in the view
+    of any of them (for each bit, the hold of its own direction); after the second each bit turns
+    at its own hold; after the third every bit turns at once again, on a sharp edge. D returns to
+    HOLD_OLD 15 ns after each edge. The figure is the number of bits of the array that differ,
+    after any of the writes, from row 0 holding HOLD_OLD and every other row 0."""
+    supply = env["vdd"]
+    view_path = ROOT / "liberty" / f"havloop_{env['corner']}.lib"
+    try:
+        view = constraints.constraints(view_path)
+    except constraints.Failure as error:
+        raise Failure(f"the view: {error}")
+    own = data_hold_changes(view, HOLD_OLD, HOLD_NEW)
+    latest = max(offset for offset, _ in own.values())
+    together = {bit: (latest, level) for bit, (_, level) in own.items()}
+    writes = [("together", together, RAMP_NS), ("own", own, RAMP_NS), ("together_sharp", together, SHARP_RAMP_NS)]
+    edges = [FIRST_EDGE_NS + PERIOD_NS * index for index in range(len(writes))]
+    probes = search_probes(netlist)
+    body = [clock_source(edges, supply)]
+    body += fixed_inputs({"a0": 0, "a1": 0, "a2": 0, "a3": 0, "we": 1, "sleep": 0})
+    for bit in range(BITS):
+        initial = (HOLD_OLD >> bit) & 1
+        points = [(0.0, initial * supply)]
+        for edge, (_, changes, ramp) in zip(edges, writes):
+            if bit in changes:
+                moment = edge + changes[bit][0]
+                points += [(moment - ramp / 2, initial * supply), (moment + ramp / 2, changes[bit][1] * supply),
+                           (edge + 15.0 - RAMP_NS / 2, changes[bit][1] * supply),
+                           (edge + 15.0 + RAMP_NS / 2, initial * supply)]
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise Failure(f"the changes of D{bit} overlap")
+        body.append(f"VD{bit} d{bit} 0 pwl(" + " ".join(f"{moment:.6f}n {value:.6g}" for moment, value in points) + ")")
+    body += [f"CLOAD{bit} q{bit} 0 {HOLD_LOAD_PF}p" for bit in range(BITS)]
+    body += ic_lines(netlist, {(row, column): 0 for row in range(ROWS) for column in range(BITS)},
+                     {bit: 0 for bit in range(BITS)})
+    saves = (["v(clk)"] + [f"v(d{bit})" for bit in range(BITS)] + [probes["vdda"]] + probes["rwl"] + probes["wwl"]
+             + probes["q"] + [node for row in range(ROWS) for node in probes["cells"][row]])
+    deck, waves = env["dir"] / "data_hold.sp", env["dir"] / "data_hold.txt"
+    write_deck(deck, "the view's hold of D", env, netlist, body, saves, edges[-1] + SETTLE_NS + 1.0, SEARCH_STEP_NS,
+               waves)
+    seconds = simulate(deck)
+    columns = read_waves(waves)
+    clocks = measure.rising_edges(columns, supply, len(edges))
+    expected = {row: HOLD_OLD if row == 0 else 0 for row in range(ROWS)}
+    found = {}
+    for (name, changes, ramp), clock in zip(writes, clocks):
+        offsets = placed(columns, changes, clock, supply)
+        seen = measure.observe(columns, supply, clock, 1e-9 * SETTLE_NS, probes)
+        found[name] = {"offsets_ns": offsets, "ramp_ns": ramp, "stored": seen["stored_after"],
+                       "errors": wrong_bits(seen, expected)}
+        print(f"liberty: {name}: D turned {min(offsets.values()):.4f} to {max(offsets.values()):.4f} ns after CLK "
+              f"on ramps of {ramp:.4f} ns; row 0 holds 0x{seen['stored_after'][0]:04X} for 0x{HOLD_OLD:04X}, "
+              f"{found[name]['errors']} bits wrong; write rows {sorted(seen['write_rows'])}, "
+              f"read rows {sorted(seen['read_rows'])}")
+    waves.unlink()
+    errors = sum(entry["errors"] for entry in found.values())
+    record(env, netlist, "data_hold", {"view": str(view_path.relative_to(ROOT)), "writes": found, "errors": errors,
+                                       "seconds": seconds})
+    print(f"errors = {errors}")
+
+
 # setup and hold
 
 # Each group is a sequence of accesses at rising edges 1 to 4. A change names
@@ -384,23 +518,64 @@ GROUPS = {
         "operations": {1: "write", 2: "write", 3: "read", 4: "read"},
         "bracket_ns": BRACKET_NS,
         "steps": STEPS,
-        "options": SEARCH_OPTIONS,
+        "options": OPTIONS,
     },
-    # every address bit and every data bit at once, in writes to rows 15 and 0
-    "data": {
-        "initial": {"sleep": 0, "we": 1, "a": 0, "d": 0xFFFF},
+    # every address bit, in writes of a held word to rows 15 and 0; nothing else moves near an edge
+    "address": {
+        "initial": {"sleep": 0, "we": 1, "a": 0, "d": 0x5555},
         "changes": [
-            ("a", 1, "setup_rise", 15), ("d", 1, "setup_fall", 0), ("a", 1, 15.0, 0),
-            ("a", 2, "hold_rise", 15), ("d", 2, "setup_rise", 0xFFFF),
-            ("a", 3, "hold_fall", 0), ("d", 3, "hold_fall", 0), ("a", 3, 15.0, 15),
-            ("a", 4, "setup_fall", 0), ("d", 4, "hold_rise", 0xFFFF),
+            ("a", 1, "setup_rise", 15), ("a", 1, 15.0, 0),
+            ("a", 2, "hold_rise", 15),
+            ("a", 3, "hold_fall", 0), ("a", 3, 15.0, 15),
+            ("a", 4, "setup_fall", 0),
         ],
         "operations": {1: "write", 2: "write", 3: "write", 4: "write"},
-        "bracket_ns": BRACKET_NS,
-        "steps": STEPS,
-        "options": SEARCH_OPTIONS,
+        "bracket_ns": LATCH_BRACKET_NS,
+        "steps": LATCH_STEPS,
+        "options": OPTIONS,
+    },
+    # every data bit, in writes that change every bit of rows 15 and 0; the address moves only
+    # 15 ns after each edge, so each verdict is judged on the addressed row alone
+    "data": {
+        "initial": {"sleep": 0, "we": 1, "a": 15, "d": 0xFFFF},
+        "changes": [
+            ("d", 1, "setup_fall", 0), ("a", 1, 15.0, 0),
+            ("d", 2, "setup_rise", 0xFFFF), ("a", 2, 15.0, 15),
+            ("d", 3, "hold_fall", 0), ("a", 3, 15.0, 0),
+            ("d", 4, "hold_rise", 0xFFFF),
+        ],
+        "operations": {1: "write", 2: "write", 3: "write", 4: "write"},
+        "bracket_ns": LATCH_BRACKET_NS,
+        "steps": LATCH_STEPS,
+        "options": OPTIONS,
+        # closed also on words whose bits move both ways at once, as a write of 0x0F0F whose D
+        # turns to 0xF0F0
+        "closing": {"data_both_ways": {
+            "initial": {"sleep": 0, "we": 1, "a": 15, "d": 0x0F0F},
+            "changes": [
+                ("d", 1, "setup", 0xF0F0), ("a", 1, 15.0, 0),
+                ("d", 2, "setup", 0x0F0F), ("a", 2, 15.0, 15),
+                ("d", 3, "hold", 0xF0F0), ("a", 3, 15.0, 0),
+                ("d", 4, "hold", 0x0F0F),
+            ],
+            "operations": {1: "write", 2: "write", 3: "write", 4: "write"},
+            "bracket_ns": LATCH_BRACKET_NS,
+            "options": OPTIONS,
+        }},
     },
 }
+# and on the same words with every bit moving together at the strictest figure of its kind: a
+# rising bit's hold needed more with its neighbours falling at the same moment
+GROUPS["data"]["closing"]["data_together"] = dict(GROUPS["data"]["closing"]["data_both_ways"], together=True)
+# Every group closes also with its input under test on sharp edges; the data on
+# its words that move both ways, each bit at its own figure and all together.
+for _name, _plan in GROUPS.items():
+    if _name == "data":
+        for _other in ("data_both_ways", "data_together"):
+            _plan["closing"][f"{_other}_sharp"] = dict(_plan["closing"][_other], sharp=True)
+    else:
+        _plan.setdefault("closing", {})[f"{_name}_sharp"] = dict(
+            {key: value for key, value in _plan.items() if key != "closing"}, sharp=True)
 
 
 def edge_count(plan):
@@ -423,7 +598,8 @@ def schedule(plan, offsets):
     """Each input bit's changes (time in ns, level), each edge's keys with the level that the latch
     must take (the new level for a setup test, the old one for a hold test), and the value of each
     input that the access at each edge must use. A bus under test changes only the bits whose
-    value changes, each under its own key."""
+    value changes, each under its own key; a test named without its direction ("setup" or "hold")
+    takes each bit's own direction."""
     values = dict(plan["initial"])
     changes = {pin: [] for name in values for pin in bits_of(name)}
     tests = {edge: {} for edge in range(1, edge_count(plan) + 1)}
@@ -440,9 +616,13 @@ def schedule(plan, offsets):
                 if old_level == new_level:
                     continue
                 if keyed:
-                    key = f"{pin}_{shift}"
+                    kind, _, named = shift.partition("_")
+                    direction = "rise" if new_level else "fall"
+                    if named and named != direction:
+                        raise Failure(f"{pin} changes to {new_level} at edge {edge} under the test {shift}")
+                    key = f"{pin}_{kind}_{direction}"
                     changes[pin].append((edge_time(edge) + offsets[key], new_level))
-                    tests[edge][key] = new_level if shift.startswith("setup") else old_level
+                    tests[edge][key] = new_level if kind == "setup" else old_level
                 else:
                     changes[pin].append((edge_time(edge) + shift, new_level))
             if keyed and shift.startswith("setup"):
@@ -509,7 +689,7 @@ def judge(columns, plan, supply, probes, offsets):
                     raise Failure(f"{pin} is judged on data that moves at edge {edge}")
                 passed = measure.verdict(seen, operation, rows_ok, data, preset_word)
                 end = seen["q_levels"][0]
-            results[key] = {"passed": passed, "margin_ps": -offset_ps if test.startswith("setup") else offset_ps,
+            results[key] = {"passed": passed, "margin_ps": (-offset_ps if test.startswith("setup") else offset_ps) + 0.0,
                             "end_mv": 1000 * end}
     return results
 
@@ -536,11 +716,80 @@ def nodesets(log, deck):
     return [".nodeset " + " ".join(terms[index:index + 6]) for index in range(0, len(terms), 6)]
 
 
+def strictest(offsets):
+    """Every key at the strictest offset of its kind: every hold at the latest hold, every setup at
+    the earliest setup. Each input then changes together with the others, no closer to the edge
+    than its own figure allows."""
+    kinds = {kind: [offset for key, offset in offsets.items() if key.split("_")[1] == kind]
+             for kind in ("setup", "hold")}
+    ends = {"setup": min(kinds["setup"], default=0.0), "hold": max(kinds["hold"], default=0.0)}
+    return {key: ends[key.split("_")[1]] for key in offsets}
+
+
+def input_sources(plan, offsets, supply):
+    """A PWL source on every input pin of the plan, the inputs under test on sharp edges where the
+    plan asks for them and every other input on the view's."""
+    changes, _, _ = schedule(plan, offsets)
+    tested = {name for name, _, shift, _ in plan["changes"] if isinstance(shift, str)}
+    lines = []
+    for name in plan["initial"]:
+        ramp = SHARP_RAMP_NS if plan.get("sharp") and name in tested else RAMP_NS
+        for pin in bits_of(name):
+            points = ramp_points(level(plan["initial"][name], name, pin), changes[pin], supply, ramp)
+            lines.append(f"V{pin.upper()} {pin} 0 pwl({points})")
+    return lines
+
+
+def closing(evaluate, plans, keys, found, width_ns, rounds, together=(), run_round=None):
+    """Every found figure checked again at once: each plan is run with every key at its passing
+    offset (a plan named in together with every key at the strictest offset of its kind), and a
+    key that fails in any plan moves one width past the offset that it failed at, for at most
+    rounds widenings. Each figure becomes the largest margin that the plans other than together
+    measured in the run where every key passed, so it comes from a run with every other key at
+    its final offset. run_round, given {plan: offsets}, runs the plans of one round side by side;
+    without it they run one after another through evaluate."""
+    if run_round is None:
+        def run_round(requests):
+            return {name: evaluate(name, offsets) for name, offsets in requests.items()}
+    offsets = {key: found[key]["passing_offset_ns"] for key in keys}
+    widened = {key: 0 for key in keys}
+    own = [name for name in plans if name not in together]
+    if not own:
+        raise Failure("a closing needs a sequence that runs every key at its own offset")
+    for attempt in range(rounds + 1):
+        tried = {name: strictest(offsets) if name in together else dict(offsets) for name in plans}
+        results = run_round({name: tried[name] for name in plans})
+        failed = {key: [name for name in plans if not results[name][key]["passed"]] for key in keys}
+        failing = sorted(key for key, names in failed.items() if names)
+        if not failing:
+            break
+        if attempt == rounds:
+            raise Failure(f"{', '.join(failing)} still fail after {rounds} widenings of {1000 * width_ns:.1f} ps")
+        for key in failing:
+            later = key.split("_")[1] == "hold"
+            at = [tried[name][key] for name in failed[key]]
+            offsets[key] = (max(at) + width_ns) if later else (min(at) - width_ns)
+            widened[key] += 1
+    closed = {}
+    for key in keys:
+        margins = {name: results[name][key]["margin_ps"] for name in own}
+        worst = max(margins, key=margins.get)
+        closed[key] = dict(found[key], ps=margins[worst], end_mv=results[worst][key]["end_mv"],
+                           searched_ps=found[key]["ps"], passing_offset_ns=offsets[key],
+                           widened_ps=1000 * abs(offsets[key] - found[key]["passing_offset_ns"]),
+                           widenings=widened[key], closing_rounds=attempt + 1, closing_margins_ps=margins)
+    return closed
+
+
 def search(env, netlist, group):
     plan = GROUPS[group]
+    plans = {group: plan, **plan.get("closing", {})}
     supply = env["vdd"]
     probes = search_probes(netlist)
     keys = keys_of(plan)
+    for name, other in plans.items():
+        if sorted(keys_of(other)) != sorted(keys):
+            raise Failure(f"the closing sequence {name} does not test the keys of {group}")
     cells = {(row, column): (preset_word(row) >> column) & 1 for row in range(ROWS) for column in range(BITS)}
     saves = (["v(clk)"] + [f"v({pin})" for name in plan["initial"] for pin in bits_of(name)]
              + [probes["vdda"]] + probes["rwl"] + probes["wwl"] + probes["q"]
@@ -548,42 +797,62 @@ def search(env, netlist, group):
     edges = [edge_time(edge) for edge in range(1, edge_count(plan) + 1)]
     stop = edges[-1] + SETTLE_NS + 1.0
     step = [0]
-    timings, guesses, history = [], [], []
+    timings, guesses, history = [], {}, []
+    lock = threading.Lock()
 
-    def evaluate(offsets):
-        step[0] += 1
-        print(f"liberty: {group} search, step {step[0]} of {plan['steps'] + 2}", flush=True)
-        changes, _, _ = schedule(plan, offsets)
-        body = [clock_source(edges, supply)]
-        body += [f"V{pin.upper()} {pin} 0 pwl({ramp_points(level(plan['initial'][name], name, pin), changes[pin], supply)})"
-                 for name in plan["initial"] for pin in bits_of(name)]
+    def evaluate(name, offsets):
+        used = plans[name]
+        with lock:
+            step[0] += 1
+            number = step[0]
+            print(f"liberty: {group} search, step {number} ({name}; the bisection takes {plan['steps'] + 2})",
+                  flush=True)
+            guess = guesses.get(name, [])
+        body = [clock_source(edges, supply)] + input_sources(used, offsets, supply)
         body += ic_lines(netlist, cells, {bit: 0 for bit in range(BITS)})
-        body += guesses
-        deck, waves = env["dir"] / f"{group}_{step[0]}.sp", env["dir"] / f"{group}_{step[0]}.txt"
-        write_deck(deck, f"{group} search, step {step[0]}", env, netlist, body, saves, stop, SEARCH_STEP_NS, waves,
-                   plan["options"])
-        timings.append(simulate(deck))
-        if not guesses:
-            guesses.extend(nodesets(deck.with_suffix(".log"), deck))
-        results = judge(read_waves(waves), plan, supply, probes, offsets)
+        body += guess
+        deck, waves = env["dir"] / f"{group}_{number}.sp", env["dir"] / f"{group}_{number}.txt"
+        write_deck(deck, f"{group} search, step {number}, sequence {name}", env, netlist, body, saves, stop,
+                   SEARCH_STEP_NS, waves, used["options"])
+        seconds = simulate(deck)
+        starting = None if guess else nodesets(deck.with_suffix(".log"), deck)
+        results = judge(read_waves(waves), used, supply, probes, offsets)
         waves.unlink()
         passed = sum(result["passed"] for result in results.values())
-        print(f"liberty: {passed} of {len(results)} tests passed", flush=True)
-        history.append({"offsets_ns": {key: offsets[key] for key in keys}, "results": results})
-        (env["dir"] / f"{group}_steps.json").write_text(json.dumps(history, indent=1) + "\n")
+        with lock:
+            timings.append(seconds)
+            if starting is not None:
+                guesses.setdefault(name, starting)
+            print(f"liberty: step {number} ({name}): {passed} of {len(results)} tests passed", flush=True)
+            history.append({"step": number, "sequence": name, "offsets_ns": {key: offsets[key] for key in keys},
+                            "results": results})
+            (env["dir"] / f"{group}_steps.json").write_text(json.dumps(history, indent=1) + "\n")
         return results
 
-    found = bisect(evaluate, keys, bracket=plan["bracket_ns"], steps=plan["steps"])
+    def run_round(requests):
+        """The sequences of one closing round side by side, one ngspice run each."""
+        with ThreadPoolExecutor(max_workers=len(requests)) as pool:
+            futures = {name: pool.submit(evaluate, name, offsets) for name, offsets in requests.items()}
+            return {name: future.result() for name, future in futures.items()}
+
+    found = bisect(lambda offsets: evaluate(group, offsets), keys, bracket=plan["bracket_ns"], steps=plan["steps"])
+    width = (plan["bracket_ns"][1] - plan["bracket_ns"][0]) / 2 ** plan["steps"]
+    together = [name for name, used in plans.items() if used.get("together")]
+    found = closing(evaluate, list(plans), keys, found, width, CLOSING_ROUNDS, together, run_round)
     for key in keys:
-        print(f"liberty: {key} {found[key]['ps']:.1f} ps passes, {found[key]['failing_ps']:.1f} ps fails")
-        print(f"{key}_ps = {found[key]['ps']:.1f}")
+        entry = found[key]
+        print(f"liberty: {key} {entry['ps']:.1f} ps passes with every key at its final offset "
+              f"(searched {entry['searched_ps']:.1f}, widened {entry['widened_ps']:.1f}), {entry['failing_ps']:.1f} ps fails")
+        print(f"{key}_ps = {entry['ps']:.1f}")
     record(env, netlist, f"search_{group}", {"seconds": timings, "found": found, "bracket_ns": list(plan["bracket_ns"]),
-                                             "steps": plan["steps"], "slew_ns": SLEW_NS})
+                                             "steps": plan["steps"], "slew_ns": SLEW_NS,
+                                             "closing": list(plans), "together": together,
+                                             "closing_rounds": CLOSING_ROUNDS})
 
 
 def main():
     parser = argparse.ArgumentParser(description="havloop Liberty characterisation benches, run by signoff sim")
-    parser.add_argument("bench", choices=["arcs", "pins", "leakage", "search"])
+    parser.add_argument("bench", choices=["arcs", "pins", "leakage", "search", "data_hold"])
     parser.add_argument("group", nargs="?", choices=sorted(GROUPS))
     arguments = parser.parse_args()
     try:
@@ -595,7 +864,7 @@ def main():
                 raise Failure("the search needs a group")
             search(env, netlist, arguments.group)
         else:
-            {"arcs": arcs, "pins": pins, "leakage": leakage}[arguments.bench](env, netlist)
+            {"arcs": arcs, "pins": pins, "leakage": leakage, "data_hold": data_hold}[arguments.bench](env, netlist)
     except Failure as error:
         print(f"Error: {error}")
         sys.exit(1)

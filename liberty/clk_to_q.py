@@ -130,8 +130,8 @@ def interpolate(points, values, at, what):
     return values[-1]
 
 
-def clock_to_q(path, load_pf):
-    """Worst of cell_rise and cell_fall over every CLK to Q arc at load_pf, in ns."""
+def read_library(path):
+    """The library group of a Liberty file and its time unit in ns."""
     path = Path(path)
     if not path.is_file():
         raise Failure(f"{path} does not exist")
@@ -139,6 +139,12 @@ def clock_to_q(path, load_pf):
     scale = TIME_UNITS.get(library.attributes.get("time_unit", "1ns"))
     if scale is None:
         raise Failure(f"unknown time unit {library.attributes.get('time_unit')}")
+    return library, scale
+
+
+def clock_to_q(path, load_pf):
+    """Worst of cell_rise and cell_fall over every CLK to Q arc at load_pf, in ns."""
+    library, scale = read_library(path)
     unit = library.attributes.get("capacitive_load_unit", ["1", "pf"])
     if len(unit) != 2 or unit[1].lower() not in LOAD_UNITS:
         raise Failure(f"unknown load unit {unit}")

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = "liberty.json"
 CORNERS = ("ss", "tt", "ff")
-SEARCHES = ("search_sleep", "search_enable", "search_data")
+SEARCHES = ("search_sleep", "search_enable", "search_address", "search_data")
 BENCHES = ("arcs", "pins", "leakage") + SEARCHES
 INPUTS = ["CLK", "A0", "A1", "A2", "A3", "WE"] + [f"D{bit}" for bit in range(16)] + ["SLEEP"]
 OUTPUTS = [f"Q{bit}" for bit in range(16)]
@@ -77,13 +77,15 @@ def read_runs(folders):
 
 
 def constraints(runs):
-    """Setup and hold of every input pin in ns, from the two searches."""
+    """Setup and hold of every input pin in ns, from the searches; each test comes from one search."""
     found = {}
     for bench in SEARCHES:
         for key, entry in runs[bench][bench]["found"].items():
             pin, test = key.split("_", 1)
             if test not in TESTS:
                 raise Failure(f"unknown test {key}")
+            if test in found.get(pin.upper(), {}):
+                raise Failure(f"{key} comes from two searches")
             found.setdefault(pin.upper(), {})[test] = number(entry["ps"], key) / 1000
     for pin in INPUTS[1:]:
         if set(found.get(pin, {})) != set(TESTS):
@@ -121,6 +123,11 @@ def figures(runs):
         raise Failure("a leakage power is not positive")
     return {"slew": number(arcs["slew_ns"], "slew"), "loads": loads, "tables": tables, "capacitance": capacitance,
             "leakage": power, "constraints": constraints(runs)}
+
+
+def constraint_text(value):
+    """A setup or hold in ns to 0.1 ps, rounded up: a larger figure asks more of the driver in both."""
+    return f"{math.ceil(value * 1e4 - 1e-6) / 1e4:.4f}"
 
 
 def values_line(values):
@@ -222,10 +229,10 @@ def liberty(corner, data, area):
                     "        related_pin : \"CLK\";",
                     f"        timing_type : {kind}_rising;",
                     "        rise_constraint (scalar) {",
-                    f"          values (\"{tests[f'{kind}_rise']:.4g}\");",
+                    f"          values (\"{constraint_text(tests[f'{kind}_rise'])}\");",
                     "        }",
                     "        fall_constraint (scalar) {",
-                    f"          values (\"{tests[f'{kind}_fall']:.4g}\");",
+                    f"          values (\"{constraint_text(tests[f'{kind}_fall'])}\");",
                     "        }",
                     "      }",
                 ]
@@ -293,23 +300,50 @@ def summary(data, area, report):
             lines.append(f"| {corner} | {load:g} | " + " | ".join(f"{value:.4f}" for value in cells) + " |")
     lines += [
         "",
-        "## Setup and hold (benches search_sleep, search_enable and search_data)",
+        "## Setup and hold (benches " + ", ".join(SEARCHES[:-1]) + f" and {SEARCHES[-1]})",
         "",
-        "Each test is bisected at the macro's pins against CLK, both driven by ideal ramps, and the",
-        "figure is the passing end of the final bracket. A test passes when the access at that edge did",
+        "Each test is bisected at the macro's pins against CLK, both driven by ideal ramps. Each search",
+        "moves one input or bus near the edges, and every other input only 15 ns after an edge, so no",
+        "verdict depends on another input's offset. A test passes when the access at that edge did",
         "its operation on the right row: a read opened only read wordlines and Q took the stored word, a",
         "write opened only write wordlines, left the data in the row and kept Q, and an access with",
         "SLEEP latched high opened no wordline and kept Q. An address bit passes when every opened row has",
-        "that bit right, and a data bit when every written row holds it in its column. SLEEP is tested",
+        "that bit right, and a data bit when the addressed row holds it in its column. SLEEP is tested",
         "from a long sleep, so its first read is the first one after a wake.",
+        "",
+        "A closing run then repeats each search's sequence with every test at the passing end of its",
+        "final bracket, once on the ramps above and once with the input under test on ramps of 0.02 ns",
+        "(20 to 80 %), CLK keeping its own. The data search's closing writes instead words whose bits",
+        "move both ways at once (0x0F0F and 0xF0F0), on both ramps, once with each bit at its own figure",
+        "and once with every bit at the strictest figure of its kind (every hold at the latest hold,",
+        "every setup at the earliest). A test that fails there moves one final bracket width past the",
+        "offset that it failed at, and the closing is run again. Each figure is the largest margin that",
+        "the sequences with each bit at its own figure measured in the run where every test passed; the",
+        "Liberty files give it rounded up to 0.1 ps.",
         "",
     ]
     for corner in CORNERS:
         lines += [f"| {corner} (ns) | Setup rise | Setup fall | Hold rise | Hold fall |", "|---|---|---|---|---|"]
         for pin in INPUTS[1:]:
             cells = [data[corner]["figures"]["constraints"][pin][test] for test in TESTS]
-            lines.append(f"| {pin} | " + " | ".join(f"{value:.4f}" for value in cells) + " |")
+            # + 0.0 prints a margin of -0.0 as 0.0000
+            lines.append(f"| {pin} | " + " | ".join(f"{value + 0.0:.4f}" for value in cells) + " |")
         lines.append("")
+    lines += ["Tests that the closing run widened beyond their bisection, in ps:", ""]
+    widened = []
+    for corner in CORNERS:
+        for bench in SEARCHES:
+            for key, entry in data[corner]["runs"][bench][bench]["found"].items():
+                if "widened_ps" not in entry or "searched_ps" not in entry:
+                    raise Failure(f"{bench} at {corner} gives no closing figures for {key}")
+                if number(entry["widened_ps"], key) > 0:
+                    widened.append(f"| {corner} | {key} | {number(entry['searched_ps'], key):.1f} | "
+                                   f"{number(entry['widened_ps'], key):.1f} | {number(entry['ps'], key):.1f} |")
+    if widened:
+        lines += ["| Corner | Test | Bisected | Widened by | Figure |", "|---|---|---|---|---|"] + widened
+    else:
+        lines.append("none: every test passed the closing run at the end of its bisection.")
+    lines.append("")
     lines += [
         "## Input capacitance (bench pins)",
         "",

@@ -11,7 +11,9 @@ CASES = ROOT / "tests" / "cases" / "liberty"
 sys.path.insert(0, str(ROOT / "liberty"))
 
 import characterise  # noqa: E402
+import constraints  # noqa: E402
 import measure  # noqa: E402
+import write_liberty  # noqa: E402
 from measure import Failure  # noqa: E402
 
 CORNERS = ("ss", "tt", "ff")
@@ -42,7 +44,7 @@ def body(case):
 def fails(action):
     try:
         action()
-    except Failure:
+    except (Failure, constraints.Failure):
         return True
     return False
 
@@ -81,6 +83,56 @@ def test_reader():
         check(f"{what} fails", code != 0 and value is None)
     code, value = clk_to_q(CASES / "clk_to_q_rise_worse.lib", 0.2)
     check("load beyond the table fails", code != 0 and value is None)
+
+
+# setup and hold reader
+
+def test_constraints():
+    print("constraints.py on tests/cases/liberty", flush=True)
+    found = constraints.constraints(CASES / "hold_known.lib")
+    check("D0's hold: 0.19 ns rising, 0.25 ns falling (fall larger)",
+          close(found["D0"]["hold_rise"], 0.19, 1e-9) and close(found["D0"]["hold_fall"], 0.25, 1e-9))
+    check("D1's hold: 0.27 ns rising, -0.02 ns falling (rise larger)",
+          close(found["D1"]["hold_rise"], 0.27, 1e-9) and close(found["D1"]["hold_fall"], -0.02, 1e-9))
+    check("D1's setup kept apart from its hold: -0.21 ns rising, 0.05 ns falling",
+          close(found["D1"]["setup_rise"], -0.21, 1e-9) and close(found["D1"]["setup_fall"], 0.05, 1e-9))
+    in_ps = constraints.constraints(CASES / "hold_in_ps.lib")
+    check("a view in ps gives the same figures in ns", close(in_ps["D1"]["hold_rise"], 0.27, 1e-9))
+    for case, what in (("missing.lib", "a missing file"), ("hold_missing_fall.lib", "a hold without its fall"),
+                       ("hold_garbled.lib", "a garbled figure"), ("hold_twice.lib", "a hold arc given twice"),
+                       ("hold_none.lib", "a view without setup or hold")):
+        check(f"{what} fails", fails(lambda: constraints.constraints(CASES / case)))
+
+
+def test_data_hold():
+    print("the view's hold of D: changes, placement and wrong bits", flush=True)
+    view = constraints.constraints(CASES / "hold_known.lib")
+    changes = characterise.data_hold_changes(view, 0x0001, 0x0002)
+    check("D0 falls at its falling hold (0.25 ns) and D1 rises at its rising hold (0.27 ns)",
+          changes == {0: (0.25, 0), 1: (0.27, 1)})
+    changes = characterise.data_hold_changes(view, 0x0002, 0x0001)
+    check("the other way: D0 rises at 0.19 ns and D1 falls at -0.02 ns", changes == {0: (0.19, 1), 1: (-0.02, 0)})
+    check("a bit that keeps its level has no change", characterise.data_hold_changes(view, 0x0003, 0x0003) == {})
+    check("a bit without a figure in the view fails",
+          fails(lambda: characterise.data_hold_changes(view, 0x0000, 0x0004)))
+    columns = waves("placed_known.txt")
+    found = characterise.placed(columns, {4: (0.19, 1), 0: (0.25, 0)}, 3e-9, 1.2)
+    check("D4 found 0.19 ns and D0 0.25 ns after CLK", close(found[4], 0.19, 1e-4) and close(found[0], 0.25, 1e-4))
+    check("a change put at another offset fails",
+          fails(lambda: characterise.placed(columns, {4: (0.17, 1), 0: (0.25, 0)}, 3e-9, 1.2)))
+    check("a bit that falls where it should rise fails",
+          fails(lambda: characterise.placed(waves("placed_swapped.txt"), {4: (0.19, 1), 0: (0.25, 0)}, 3e-9, 1.2)))
+    check("a bit 20 ps late fails",
+          fails(lambda: characterise.placed(waves("placed_late.txt"), {4: (0.19, 1), 0: (0.25, 0)}, 3e-9, 1.2)))
+    check("a missing D fails",
+          fails(lambda: characterise.placed(waves("placed_missing.txt"), {4: (0.19, 1), 0: (0.25, 0)}, 3e-9, 1.2)))
+    expected = {0: 0x0F0F, 1: 0}
+    check("0xFFFF in place of 0x0F0F is 8 wrong bits",
+          characterise.wrong_bits(seen(stored_after={0: 0xFFFF, 1: 0}), expected) == 8)
+    check("a bit of another row counts as well",
+          characterise.wrong_bits(seen(stored_after={0: 0x0F0F, 1: 0x0100}), expected) == 1)
+    check("the right words give 0", characterise.wrong_bits(seen(stored_after={0: 0x0F0F, 1: 0}), expected) == 0)
+    check("a row without its word fails", fails(lambda: characterise.wrong_bits(seen(stored_after={0: 0x0F0F}), expected)))
 
 
 # measurements
@@ -198,10 +250,124 @@ def test_schedule():
         except Failure:
             ends = False
         check(f"{group}: its bracket and steps end every search within the resolution, around the boundary", ends)
+    for group, plan in characterise.GROUPS.items():
+        _, tests, at_edge = characterise.schedule(plan, characterise.Centred())
+        for edge in tests:
+            moving = characterise.under_test(plan, edge)
+            check(f"{group}: one input or bus moves near edge {edge}", len(moving) == 1)
+    both = characterise.GROUPS["data"]["closing"]["data_both_ways"]
+    _, tests, _ = characterise.schedule(both, characterise.Centred())
+    check("a test named without direction takes each bit's own: D0 falls and D4 rises at edge 1",
+          tests[1].get("d0_setup_fall") == 0 and tests[1].get("d4_setup_rise") == 1)
+    check("and the other way at edge 4, each keeping its old level",
+          tests[4].get("d0_hold_rise") == 0 and tests[4].get("d4_hold_fall") == 1)
+    wrong = {"initial": {"d": 0}, "changes": [("d", 1, "setup_fall", 1)], "operations": {1: "write"}}
+    check("a bit that rises under a falling test fails", fails(lambda: characterise.schedule(wrong, characterise.Centred())))
     _, tests, _ = characterise.schedule(characterise.GROUPS["sleep"], characterise.Centred())
     check("a setup test latches the new level, a hold test the old one",
           tests[1]["sleep_setup_fall"] == 0 and tests[2]["sleep_hold_rise"] == 0
           and tests[3]["sleep_hold_fall"] == 1 and tests[4]["sleep_setup_rise"] == 1)
+
+
+def test_closing():
+    print("closing runs of a search", flush=True)
+    plan = characterise.GROUPS["data"]
+    keys = characterise.keys_of(plan)
+    truth = {key: (0.18 if "hold" in key else -0.17) for key in keys}
+    width = (plan["bracket_ns"][1] - plan["bracket_ns"][0]) / 2 ** plan["steps"]
+
+    def judge(extra, bump=None, never=()):
+        """Verdicts against truth, plus extra ns needed in some sequences; bump adds ps to the margins
+        that one sequence measures."""
+        def evaluate(name, offsets):
+            results = {}
+            for key in keys:
+                sign = 1 if "hold" in key else -1
+                need = truth[key] + extra.get(name, {}).get(key, 0.0) * sign
+                passed = key not in never and sign * offsets[key] >= sign * need
+                margin = 1000 * sign * offsets[key] + (bump or {}).get(name, 0.0)
+                results[key] = {"passed": passed, "margin_ps": margin, "end_mv": 0.0}
+            return results
+        return evaluate
+
+    names = list(characterise.GROUPS["data"]["closing"])
+    closings = characterise.GROUPS["data"]["closing"]
+    check("the data search closes on the words that move both ways, at their own offsets and together, "
+          "on the view's edges and on sharp ones",
+          names == ["data_both_ways", "data_together", "data_both_ways_sharp", "data_together_sharp"]
+          and [bool(closings[name].get("together")) for name in names] == [False, True, False, True]
+          and [bool(closings[name].get("sharp")) for name in names] == [False, False, True, True])
+    check("every other search closes also on sharp edges",
+          all(plan["closing"][f"{group}_sharp"].get("sharp") and not plan["closing"][f"{group}_sharp"].get("closing")
+              for group, plan in characterise.GROUPS.items() if group != "data"))
+    sharp = characterise.input_sources(characterise.GROUPS["enable"]["closing"]["enable_sharp"],
+                                       characterise.Centred(), 1.2)
+    lines = {line.split()[0]: line for line in sharp}
+    check("a sharp closing ramps WE over 0.0333 ns and A over the view's 0.1667 ns",
+          "pwl(0.000000n 0 2.983333n 0 3.016667n 1.2" in lines["VWE"]
+          and "pwl(0.000000n 1.2 17.916667n 1.2 18.083333n 0" in lines["VA0"])
+    moved = characterise.strictest({"d0_hold_fall": -0.01, "d4_hold_rise": 0.16, "d0_setup_fall": -0.03,
+                                    "d4_setup_rise": 0.15})
+    check("together: every hold at the latest hold (0.16 ns), every setup at the earliest (-0.03 ns)",
+          moved == {"d0_hold_fall": 0.16, "d4_hold_rise": 0.16, "d0_setup_fall": -0.03, "d4_setup_rise": -0.03})
+    moved = characterise.strictest({"d0_hold_fall": 0.2, "d4_hold_rise": 0.1})
+    check("together, the other order: both holds at 0.2 ns", moved == {"d0_hold_fall": 0.2, "d4_hold_rise": 0.2})
+    for order in (["data", "data_both_ways"], ["data_both_ways", "data"]):
+        # the words that move both ways need 25 ps more on D4's rising hold and on D9's falling setup
+        evaluate = judge({"data_both_ways": {"d4_hold_rise": 0.025, "d9_setup_fall": 0.025}})
+        found = characterise.bisect(lambda offsets: evaluate("data", offsets), keys, bracket=plan["bracket_ns"],
+                                    steps=plan["steps"])
+        closed = characterise.closing(evaluate, order, keys, found, width, characterise.CLOSING_ROUNDS)
+        hold, setup, other = closed["d4_hold_rise"], closed["d9_setup_fall"], closed["d5_hold_rise"]
+        check(f"closing {order[0]} first: D4's rising hold widened by whole widths to just past 205 ps",
+              hold["ps"] >= 205.0 and hold["widened_ps"] > 0 and hold["ps"] - 205.0 < width * 1000
+              and close(hold["ps"] - hold["searched_ps"], hold["widened_ps"], 1e-6))
+        check(f"closing {order[0]} first: D9's falling setup widened to the early side past 195 ps",
+              setup["ps"] >= 195.0 and setup["passing_offset_ns"] <= -0.195 and setup["widened_ps"] > 0)
+        check(f"closing {order[0]} first: a test that passed stays at its bisection",
+              other["widened_ps"] == 0 and other["ps"] == other["searched_ps"])
+    for bumped in ("data", "data_both_ways"):
+        for order in (["data", "data_both_ways"], ["data_both_ways", "data"]):
+            evaluate = judge({}, bump={bumped: 3.0})
+            found = characterise.bisect(lambda offsets: evaluate("data", offsets), keys, bracket=plan["bracket_ns"],
+                                        steps=plan["steps"])
+            closed = characterise.closing(evaluate, order, keys, found, width, characterise.CLOSING_ROUNDS)
+            entry = closed["d5_hold_rise"]
+            check(f"the larger margin ({bumped}, 3 ps more) is the figure, {order[0]} closed first",
+                  close(entry["ps"] - entry["closing_margins_ps"][[name for name in order if name != bumped][0]], 3.0, 1e-6)
+                  and entry["widened_ps"] == 0)
+    # together, a rising hold needs 20 ps more than alone, and the falling holds keep their own figures
+    truth_fall = {key: (-0.01 if key.endswith("hold_fall") else truth[key]) for key in keys}
+
+    def coupled(name, offsets):
+        results = {}
+        for key in keys:
+            sign = 1 if "hold" in key else -1
+            need = truth_fall[key] + (0.02 if name == "data_together" and key.endswith("hold_rise") else 0.0)
+            results[key] = {"passed": sign * offsets[key] >= sign * need, "margin_ps": 1000 * sign * offsets[key],
+                            "end_mv": 0.0}
+        return results
+    found = characterise.bisect(lambda offsets: coupled("data", offsets), keys, bracket=plan["bracket_ns"],
+                                steps=plan["steps"])
+    closed = characterise.closing(coupled, ["data", "data_both_ways", "data_together"], keys, found, width,
+                                  characterise.CLOSING_ROUNDS, together=["data_together"])
+    check("together: D4's rising hold widened to at least 200 ps, within a width of it",
+          200.0 <= closed["d4_hold_rise"]["ps"] < 200.0 + 1000 * width and closed["d4_hold_rise"]["widenings"] > 0)
+    check("together: D0's falling hold keeps its own figure near -10 ps, not the shared moment",
+          -10.0 <= closed["d0_hold_fall"]["ps"] < -10.0 + 1000 * width and closed["d0_hold_fall"]["widenings"] == 0)
+    def backwards(requests):
+        return {name: coupled(name, requests[name]) for name in reversed(list(requests))}
+    again = characterise.closing(coupled, ["data", "data_both_ways", "data_together"], keys, found, width,
+                                 characterise.CLOSING_ROUNDS, together=["data_together"], run_round=backwards)
+    check("a round run in another order gives the same figures", again == closed)
+    check("a closing with only sequences that move together fails",
+          fails(lambda: characterise.closing(coupled, ["data_together"], keys, found, width, 3,
+                                             together=["data_together"])))
+    evaluate = judge({}, never=("d2_hold_fall",))
+    found = {key: {"ps": 0.0, "failing_ps": 0.0, "end_mv": 0.0, "passing_offset_ns": truth[key],
+                   "failing_offset_ns": truth[key]} for key in keys}
+    check("a test that never passes fails after the last widening",
+          fails(lambda: characterise.closing(evaluate, ["data"], keys, found, width, 3)))
 
 
 def test_judge():
@@ -308,10 +474,17 @@ def test_writer():
         check(f"{corner}: CLK to Q read back at 0.01 pF", code == 0 and close(value, scale * 1.34, 1e-4))
         code, value = clk_to_q(lib, 0.03)
         check(f"{corner}: CLK to Q read back between loads", code == 0 and close(value, scale * 1.42, 1e-4))
-        check(f"{corner}: setup of D7 falling", f"values (\"{scale * -0.02:.4g}\")" in text)
+        check(f"{corner}: setup of D7 falling", f"values (\"{scale * -0.02:.4f}\")" in text)
+        check(f"{corner}: hold of D7 rising as the closing run widened it",
+              f"values (\"{write_liberty.constraint_text((scale * 40.0 + 18.75) / 1000)}\")" in text)
         _, faults = sta_read(lib)
         check(f"{corner}: OpenSTA reads it with no warning", not faults)
+    check("a figure rounded up to 0.1 ps: 0.18751 ns is 0.1876, -0.08438 ns is -0.0843",
+          write_liberty.constraint_text(0.18751) == "0.1876" and write_liberty.constraint_text(-0.08438) == "-0.0843")
+    check("a figure on the grid stays: 0.15 ns is 0.1500", write_liberty.constraint_text(0.15) == "0.1500")
     summary = out / "summary.md"
+    check("summary lists the widened hold of D7 at every corner",
+          summary.is_file() and all(f"| {corner} | d7_hold_rise |" in summary.read_text() for corner in CORNERS))
     check("summary written with every run folder",
           summary.is_file() and "build/liberty/cases/spec/search_data/ff" in summary.read_text())
     shutil.rmtree(folder)
@@ -320,6 +493,18 @@ def test_writer():
     shutil.rmtree(folder)
     records(folder, garble=("arcs", "ss"))
     check("a garbled figure fails", write(folder, report, WORK / "out_garbled").returncode != 0)
+    shutil.rmtree(folder)
+    records(folder)
+    shutil.rmtree(folder)
+    records(folder)
+    moved = folder / "spec" / "search_address" / "tt" / "liberty.json"
+    moved.write_text(moved.read_text().replace('"a0_hold_rise"', '"d0_hold_rise"'))
+    check("a test that two searches give fails", write(folder, report, WORK / "out_double").returncode != 0)
+    shutil.rmtree(folder)
+    records(folder)
+    unclosed = folder / "spec" / "search_enable" / "ff" / "liberty.json"
+    unclosed.write_text(unclosed.read_text().replace('"widened_ps"', '"other"', 1))
+    check("a search without its closing figures fails", write(folder, report, WORK / "out_unclosed").returncode != 0)
     shutil.rmtree(folder)
     records(folder)
     check("a report without the area fails", write(folder, body("report_without_area.json"), WORK / "out_area").returncode != 0)
@@ -354,8 +539,8 @@ def test_committed():
 def main():
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
-    for test in (test_reader, test_arcs, test_currents, test_verdicts, test_schedule, test_judge, test_netlists,
-                 test_writer, test_committed):
+    for test in (test_reader, test_constraints, test_data_hold, test_arcs, test_currents, test_verdicts, test_schedule,
+                 test_closing, test_judge, test_netlists, test_writer, test_committed):
         try:
             test()
         except Exception as error:  # a crash is a failed check, never a skip

@@ -148,6 +148,26 @@ def searches():
     }
 
 
+# the view's hold of D
+
+def placed_case(changes):
+    """CLK rising at 3 ns; each (bit, ns after the edge, level) a change of D from the other level."""
+    signals = {"v(clk)": clock((3.0,))}
+    for bit, offset, level in changes:
+        signals[f"v(d{bit})"] = ramp([(3.0 + offset, level * SUPPLY)], start=(1 - level) * SUPPLY)
+    return table(signals, 20.0)
+
+
+def placements():
+    return {
+        "placed_known": ("D4 rises 0.19 ns and D0 falls 0.25 ns after CLK",
+                         placed_case([(4, 0.19, 1), (0, 0.25, 0)])),
+        "placed_swapped": ("D4 falls 0.19 ns after CLK, where it should rise", placed_case([(4, 0.19, 0), (0, 0.25, 0)])),
+        "placed_late": ("D4 rises 0.21 ns after CLK, 20 ps late", placed_case([(4, 0.21, 1), (0, 0.25, 0)])),
+        "placed_missing": ("no D0", placed_case([(4, 0.19, 1)])),
+    }
+
+
 # netlists
 
 LEAVES = {
@@ -189,11 +209,15 @@ def records():
                   for load in loads}
         pins = {pin: {"rise_pf": 0.002 + 0.0001 * index, "fall_pf": 0.0021 + 0.0001 * index}
                 for index, pin in enumerate(INPUTS)}
-        sleep, enable = ({f"{pin}_{test}": {"ps": scale * (10.0 if test.startswith("setup") else 30.0)}
+        def closed(ps, widened=0.0):
+            return {"ps": ps, "searched_ps": ps - widened, "widened_ps": widened}
+        sleep, enable = ({f"{pin}_{test}": closed(scale * (10.0 if test.startswith("setup") else 30.0))
                           for test in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")} for pin in ("sleep", "we"))
-        data = {f"{pin}_{test}": {"ps": scale * (-20.0 if test.startswith("setup") else 40.0)}
-                for pin in [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(16)]
-                for test in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}
+        address, data = ({f"{pin}_{test}": closed(scale * (-20.0 if test.startswith("setup") else 40.0))
+                          for pin in pins_of for test in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}
+                         for pins_of in ([f"a{bit}" for bit in range(4)], [f"d{bit}" for bit in range(16)]))
+        # the closing run widened the rising hold of D7 by two widths of 9.375 ps
+        data["d7_hold_rise"] = closed(scale * 40.0 + 18.75, 18.75)
         benches = {
             "arcs": {"slew_ns": 0.1, "loads_pf": loads, "tables": tables},
             "pins": {"pins": pins},
@@ -201,6 +225,7 @@ def records():
                         "asleep": {"power_nw": scale * 30, "idd_na": 20, "iret_na": 6}},
             "search_sleep": {"found": sleep},
             "search_enable": {"found": enable},
+            "search_address": {"found": address},
             "search_data": {"found": data},
         }
         for bench, figures in benches.items():
@@ -229,6 +254,44 @@ def library(per_pin, index_2="0.001, 0.01, 0.05", pins=("Q0",), kind="rising_edg
     return "\n".join(lines) + "\n"
 
 
+def constraint_library(pins, time_unit="1ns", skip=None, garble=None, twice=None):
+    """A view with setup and hold arcs to CLK; pins maps a pin to its four figures."""
+    lines = ["library (case) {", f"  time_unit : \"{time_unit}\";", "  cell (havloop) {"]
+    for pin, figures in pins.items():
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        for kind in ("setup", "hold"):
+            for _ in range(2 if (pin, kind) == twice else 1):
+                lines += ["      timing () {", "        related_pin : \"CLK\";", f"        timing_type : {kind}_rising;"]
+                for direction in ("rise", "fall"):
+                    if (pin, f"{kind}_{direction}") == skip:
+                        continue
+                    value = figures[f"{kind}_{direction}"]
+                    text = "x" + str(value) if (pin, f"{kind}_{direction}") == garble else f"{value:g}"
+                    lines += [f"        {direction}_constraint (scalar) {{", f"          values (\"{text}\");", "        }"]
+                lines.append("      }")
+        lines.append("    }")
+    lines += ["  }", "}"]
+    return "\n".join(lines) + "\n"
+
+
+def constraint_libraries():
+    # every figure differs: D0 and D1 in both orders of rise and fall
+    d0 = {"setup_rise": -0.14, "setup_fall": 0.03, "hold_rise": 0.19, "hold_fall": 0.25}
+    d1 = {"setup_rise": -0.21, "setup_fall": 0.05, "hold_rise": 0.27, "hold_fall": -0.02}
+    pins = {"D0": d0, "D1": d1}
+    return {
+        "hold_known": ("D0 holds 0.19 ns rising and 0.25 falling, D1 0.27 rising and -0.02 falling",
+                       constraint_library(pins)),
+        "hold_in_ps": ("the figures of hold_known in a time unit of 1 ps, times 1000",
+                       constraint_library({pin: {test: 1000 * value for test, value in figures.items()}
+                                           for pin, figures in pins.items()}, time_unit="1ps")),
+        "hold_missing_fall": ("D1 hold without its fall constraint", constraint_library(pins, skip=("D1", "hold_fall"))),
+        "hold_garbled": ("D0's rising hold is no number", constraint_library(pins, garble=("D0", "hold_rise"))),
+        "hold_twice": ("D1's hold arc written twice", constraint_library(pins, twice=("D1", "hold"))),
+        "hold_none": ("no setup or hold arc", constraint_library({})),
+    }
+
+
 def libraries():
     rise_worse = [("cell_rise", "1.0, 1.5, 3.0"), ("cell_fall", "0.5, 0.8, 1.6")]
     fall_worse = [("cell_fall", "1.2, 2.0, 4.0"), ("cell_rise", "0.9, 1.1, 2.2")]
@@ -249,13 +312,13 @@ def libraries():
 def main():
     HERE.mkdir(exist_ok=True)
     written = []
-    for name, (title, text) in {**arcs(), **currents(), **searches()}.items():
+    for name, (title, text) in {**arcs(), **currents(), **searches(), **placements()}.items():
         written.append((f"{name}.txt", with_note(text, title)))
     for name, text in netlists().items():
         written.append((f"{name}.spice", with_note(text, name.replace("_", " "), "*")))
     for name, text in records().items():
         written.append((f"{name}.json", with_note(text, name.replace("/", " "))))
-    for name, (title, text) in libraries().items():
+    for name, (title, text) in {**libraries(), **constraint_libraries()}.items():
         written.append((f"{name}.lib", f"/* {title}\n   {NOTE} */\n" + text))
     for name, text in written:
         path = HERE / name

@@ -318,7 +318,8 @@ draws the pictures, `make margins` measures the layout margins and
 run. `make bist` runs the self-test controller's testbench and reset test,
 `make flow` builds the controller beside the macro through the stock flow,
 `make liberty` characterises the extracted macro into its Liberty views
-(about 85 minutes on 2 cores, outside CI) and `make liberty-test` reads them
+(outside CI; the committed views took three invocations side by side on 8
+cores, 2 h 44 min in all) and `make liberty-test` reads them
 in OpenSTA, and
 `make model-test` tests the model. `make nodesets` types out again the
 starting guesses of the operating points of the access, wake, retention,
@@ -448,6 +449,6 @@ its row meets its 10 ns limit with a wide margin; its three recorded
 attempts are in
 [doc/attempts/decoder_drawn_delay.md](doc/attempts/decoder_drawn_delay.md).
 The timed model still checks every input against a setup and hold of
-0.1 ns, while the Liberty views of the extracted macro need up to 0.150 ns
-of hold on D and a SLEEP rise 0.647 ns before the edge at ss; the datasheet
-and the Liberty views give the searched figures.
+0.1 ns, while the Liberty views of the extracted macro need up to 0.216 ns
+of hold on D, 0.141 ns on A and WE, and a SLEEP rise 0.657 ns before the
+edge at ss; the datasheet and the Liberty views give the searched figures.

@@ -342,3 +342,45 @@ edge that it blocks, because the drawn clock and enable lines are slower
 than the schematic's. The datasheet and the Liberty views now give the
 searched figures; the model still checks 0.1 ns (signoff/pending,
 model_input_timing).
+
+## The slow view's hold of D was short (Liberty characterisation, ss)
+
+The view havloop_ss.lib of 52b1ebb gave D a hold of 0.150 ns rising and
+-0.019 ns falling. On the extracted macro at ss, a write of 0x0F0F whose D
+turned to 0xF0F0 0.150 ns after CLK stored 0xFFFF, and with each bit at its
+own hold (the falling bits 0.019 ns before CLK) it stored 0xF0F0: 24 wrong
+bits in the first two writes of the row liberty_data_hold (signoff sim of
+signoff/macro.toml, bench data_hold at ss, against the old views). At tt the
+falling bits at the view's 0 ns were taken too (8 wrong bits, one write).
+Four things made the figures short:
+
+- The data search moved every address bit and every data bit near the same
+  edges, so a data verdict depended on where the address stood in its own
+  bisection.
+- The searches of A, WE and D ran at reltol 1e-3. D rising 0.150 ns after
+  CLK at ss stayed out of its latch at 1e-3 and was taken at 1e-4 and at
+  1e-5, because the verdict is a race with CLKD, which rises about 0.32 ns
+  after CLK.
+- No run checked the found figures together. With the falling bits of a
+  word moving at the same moment, a rising bit needed one step (9.4 ps)
+  more of hold at ss.
+- Every input moved on the view's ramp of 0.1 ns (20 to 80 %). A data bit
+  on an edge of 0.02 ns reaches its latch sooner: at ss, D rising 0.169 ns
+  after CLK on such an edge was taken (8 wrong bits), where on the view's
+  ramp it was kept out. A sharp CLK closes the latches sooner instead (CLKD
+  0.284 against 0.319 ns after CLK).
+
+The address and the data now have searches of their own, in which nothing
+else moves within 5 ns of an edge, and every search runs at reltol 1e-4. A
+closing run repeats each search with every test at its final offset, also
+with the input under test on edges of 0.02 ns and, for D, on words that move
+both ways, each bit at its own figure and every bit together at the latest
+hold, and widens any test that fails there. The row liberty_data_hold checks
+each committed view in CI with three writes: every bit together at the
+latest hold, each bit at its own, and every bit together on sharp edges.
+The views characterised again this way give D a hold of 0.216 ns rising and
+0.028 ns falling at ss (0.141 and 0.047 ns at tt, 0.103 and 0.056 ns at ff),
+and A and WE 0.141 ns rising at ss; the datasheet's rule for the hold of D
+rose from 0.2 to 0.25 ns. Against these views the row liberty_data_hold found
+no wrong bit at ss, tt or ff (signoff sim of signoff/macro.toml, bench
+data_hold, about 2 minutes a corner).

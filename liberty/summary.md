@@ -12,21 +12,24 @@ macro's LVS check in build/liberty/lvs/report.json: 19216.9 um2.
 | ss | arcs | macro-extracted | build/liberty/macro/spec/arcs/ss |
 | ss | pins | macro-extracted | build/liberty/macro/spec/pins/ss |
 | ss | leakage | macro-extracted | build/liberty/macro/spec/leakage/ss |
-| ss | search_sleep | macro-extracted | build/liberty/macro-sleep/spec/search_sleep/ss |
-| ss | search_enable | macro-extracted | build/liberty/macro/spec/search_enable/ss |
-| ss | search_data | macro-extracted | build/liberty/macro/spec/search_data/ss |
+| ss | search_sleep | macro-extracted | build/liberty/macro/spec/search_sleep/ss |
+| ss | search_enable | macro-extracted | build/liberty/macro-latches/spec/search_enable/ss |
+| ss | search_address | macro-extracted | build/liberty/macro-latches/spec/search_address/ss |
+| ss | search_data | macro-extracted | build/liberty/macro-data/spec/search_data/ss |
 | tt | arcs | macro-extracted | build/liberty/macro/spec/arcs/tt |
 | tt | pins | macro-extracted | build/liberty/macro/spec/pins/tt |
 | tt | leakage | macro-extracted | build/liberty/macro/spec/leakage/tt |
-| tt | search_sleep | macro-extracted | build/liberty/macro-sleep/spec/search_sleep/tt |
-| tt | search_enable | macro-extracted | build/liberty/macro/spec/search_enable/tt |
-| tt | search_data | macro-extracted | build/liberty/macro/spec/search_data/tt |
+| tt | search_sleep | macro-extracted | build/liberty/macro/spec/search_sleep/tt |
+| tt | search_enable | macro-extracted | build/liberty/macro-latches/spec/search_enable/tt |
+| tt | search_address | macro-extracted | build/liberty/macro-latches/spec/search_address/tt |
+| tt | search_data | macro-extracted | build/liberty/macro-data/spec/search_data/tt |
 | ff | arcs | macro-extracted | build/liberty/macro/spec/arcs/ff |
 | ff | pins | macro-extracted | build/liberty/macro/spec/pins/ff |
 | ff | leakage | macro-extracted | build/liberty/macro/spec/leakage/ff |
-| ff | search_sleep | macro-extracted | build/liberty/macro-sleep/spec/search_sleep/ff |
-| ff | search_enable | macro-extracted | build/liberty/macro/spec/search_enable/ff |
-| ff | search_data | macro-extracted | build/liberty/macro/spec/search_data/ff |
+| ff | search_sleep | macro-extracted | build/liberty/macro/spec/search_sleep/ff |
+| ff | search_enable | macro-extracted | build/liberty/macro-latches/spec/search_enable/ff |
+| ff | search_address | macro-extracted | build/liberty/macro-latches/spec/search_address/ff |
+| ff | search_data | macro-extracted | build/liberty/macro-data/spec/search_data/ff |
 
 ## CLK to Q (bench arcs)
 
@@ -47,90 +50,239 @@ is an ideal capacitor on every Q.
 | ff | 0.01 | 0.9408 | 0.4381 | 0.0701 | 0.0684 |
 | ff | 0.05 | 1.0212 | 0.5273 | 0.1608 | 0.1753 |
 
-## Setup and hold (benches search_sleep, search_enable and search_data)
+## Setup and hold (benches search_sleep, search_enable, search_address and search_data)
 
-Each test is bisected at the macro's pins against CLK, both driven by ideal ramps, and the
-figure is the passing end of the final bracket. A test passes when the access at that edge did
+Each test is bisected at the macro's pins against CLK, both driven by ideal ramps. Each search
+moves one input or bus near the edges, and every other input only 15 ns after an edge, so no
+verdict depends on another input's offset. A test passes when the access at that edge did
 its operation on the right row: a read opened only read wordlines and Q took the stored word, a
 write opened only write wordlines, left the data in the row and kept Q, and an access with
 SLEEP latched high opened no wordline and kept Q. An address bit passes when every opened row has
-that bit right, and a data bit when every written row holds it in its column. SLEEP is tested
+that bit right, and a data bit when the addressed row holds it in its column. SLEEP is tested
 from a long sleep, so its first read is the first one after a wake.
+
+A closing run then repeats each search's sequence with every test at the passing end of its
+final bracket, once on the ramps above and once with the input under test on ramps of 0.02 ns
+(20 to 80 %), CLK keeping its own. The data search's closing writes instead words whose bits
+move both ways at once (0x0F0F and 0xF0F0), on both ramps, once with each bit at its own figure
+and once with every bit at the strictest figure of its kind (every hold at the latest hold,
+every setup at the earliest). A test that fails there moves one final bracket width past the
+offset that it failed at, and the closing is run again. Each figure is the largest margin that
+the sequences with each bit at its own figure measured in the run where every test passed; the
+Liberty files give it rounded up to 0.1 ps.
 
 | ss (ns) | Setup rise | Setup fall | Hold rise | Hold fall |
 |---|---|---|---|---|
-| A0 | -0.0844 | 0.0375 | 0.1031 | -0.0281 |
-| A1 | -0.0844 | 0.0375 | 0.1031 | -0.0281 |
-| A2 | -0.0844 | 0.0375 | 0.1031 | -0.0281 |
-| A3 | -0.0844 | 0.0375 | 0.1031 | -0.0281 |
-| WE | -0.0844 | 0.0281 | 0.1031 | -0.0188 |
-| D0 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D1 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D2 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D3 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D4 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D5 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D6 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D7 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D8 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D9 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D10 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D11 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D12 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D13 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D14 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| D15 | -0.1406 | 0.0281 | 0.1500 | -0.0188 |
-| SLEEP | 0.6473 | 0.0125 | -0.6375 | -0.0027 |
+| A0 | -0.0844 | 0.0375 | 0.1406 | 0.0094 |
+| A1 | -0.0844 | 0.0375 | 0.1406 | 0.0094 |
+| A2 | -0.0844 | 0.0375 | 0.1406 | 0.0094 |
+| A3 | -0.0844 | 0.0375 | 0.1406 | 0.0094 |
+| WE | -0.0844 | 0.0281 | 0.1406 | 0.0188 |
+| D0 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D1 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D2 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D3 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D4 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D5 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D6 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D7 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D8 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D9 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D10 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D11 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D12 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D13 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D14 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| D15 | -0.1500 | 0.0281 | 0.2156 | 0.0281 |
+| SLEEP | 0.6570 | 0.0125 | -0.6180 | 0.0363 |
 
 | tt (ns) | Setup rise | Setup fall | Hold rise | Hold fall |
 |---|---|---|---|---|
-| A0 | -0.0563 | 0.0188 | 0.0656 | -0.0094 |
-| A1 | -0.0563 | 0.0188 | 0.0656 | -0.0094 |
-| A2 | -0.0563 | 0.0188 | 0.0656 | -0.0094 |
-| A3 | -0.0563 | 0.0188 | 0.0656 | -0.0187 |
-| WE | -0.0563 | 0.0187 | 0.0656 | -0.0094 |
-| D0 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D1 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D2 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D3 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D4 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D5 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D6 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D7 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D8 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D9 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D10 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D11 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D12 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D13 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D14 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| D15 | -0.0938 | 0.0094 | 0.1031 | 0.0000 |
-| SLEEP | 0.3934 | -0.0070 | -0.3836 | 0.0168 |
+| A0 | -0.0563 | 0.0188 | 0.0938 | 0.0187 |
+| A1 | -0.0563 | 0.0188 | 0.0938 | 0.0187 |
+| A2 | -0.0563 | 0.0188 | 0.0938 | 0.0187 |
+| A3 | -0.0563 | 0.0188 | 0.0938 | 0.0187 |
+| WE | -0.0562 | 0.0188 | 0.0938 | 0.0281 |
+| D0 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D1 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D2 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D3 | -0.0937 | 0.0000 | 0.1406 | 0.0375 |
+| D4 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D5 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D6 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D7 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D8 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D9 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D10 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D11 | -0.0937 | 0.0000 | 0.1406 | 0.0375 |
+| D12 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D13 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D14 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| D15 | -0.0937 | 0.0000 | 0.1406 | 0.0469 |
+| SLEEP | 0.3934 | -0.0070 | -0.3543 | 0.0461 |
 
 | ff (ns) | Setup rise | Setup fall | Hold rise | Hold fall |
 |---|---|---|---|---|
-| A0 | -0.0375 | 0.0094 | 0.0469 | 0.0000 |
-| A1 | -0.0375 | 0.0094 | 0.0469 | 0.0000 |
-| A2 | -0.0375 | 0.0094 | 0.0469 | 0.0000 |
-| A3 | -0.0375 | 0.0094 | 0.0469 | 0.0000 |
-| WE | -0.0375 | 0.0094 | 0.0469 | 0.0000 |
-| D0 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D1 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D2 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D3 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D4 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D5 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D6 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D7 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D8 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D9 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D10 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D11 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D12 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D13 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D14 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| D15 | -0.0656 | -0.0187 | 0.0750 | 0.0281 |
-| SLEEP | 0.2469 | -0.0168 | -0.2371 | 0.0266 |
+| A0 | -0.0375 | 0.0094 | 0.0750 | 0.0281 |
+| A1 | -0.0375 | 0.0094 | 0.0750 | 0.0281 |
+| A2 | -0.0375 | 0.0094 | 0.0750 | 0.0281 |
+| A3 | -0.0375 | 0.0094 | 0.0750 | 0.0281 |
+| WE | -0.0375 | 0.0000 | 0.0750 | 0.0375 |
+| D0 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D1 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D2 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D3 | -0.0656 | -0.0187 | 0.1031 | 0.0469 |
+| D4 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D5 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D6 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D7 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D8 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D9 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D10 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D11 | -0.0656 | -0.0187 | 0.1031 | 0.0469 |
+| D12 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D13 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D14 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| D15 | -0.0656 | -0.0187 | 0.1031 | 0.0563 |
+| SLEEP | 0.2469 | -0.0168 | -0.2078 | 0.0559 |
+
+Tests that the closing run widened beyond their bisection, in ps:
+
+| Corner | Test | Bisected | Widened by | Figure |
+|---|---|---|---|---|
+| ss | sleep_hold_rise | -637.5 | 19.5 | -618.0 |
+| ss | sleep_hold_fall | -2.7 | 39.1 | 36.3 |
+| ss | sleep_setup_rise | 647.3 | 9.8 | 657.0 |
+| ss | we_hold_fall | -18.8 | 37.5 | 18.8 |
+| ss | we_hold_rise | 103.1 | 37.5 | 140.6 |
+| ss | a0_hold_rise | 103.1 | 37.5 | 140.6 |
+| ss | a1_hold_rise | 103.1 | 37.5 | 140.6 |
+| ss | a2_hold_rise | 103.1 | 37.5 | 140.6 |
+| ss | a3_hold_rise | 103.1 | 37.5 | 140.6 |
+| ss | a0_hold_fall | -28.1 | 37.5 | 9.4 |
+| ss | a1_hold_fall | -28.1 | 37.5 | 9.4 |
+| ss | a2_hold_fall | -28.1 | 37.5 | 9.4 |
+| ss | a3_hold_fall | -28.1 | 37.5 | 9.4 |
+| ss | d0_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d1_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d2_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d3_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d4_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d5_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d6_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d7_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d8_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d9_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d10_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d11_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d12_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d13_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d14_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d15_hold_fall | -18.7 | 46.9 | 28.1 |
+| ss | d0_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d1_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d2_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d3_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d4_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d5_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d6_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d7_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d8_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d9_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d10_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d11_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d12_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d13_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d14_hold_rise | 159.4 | 56.2 | 215.6 |
+| ss | d15_hold_rise | 159.4 | 56.2 | 215.6 |
+| tt | sleep_hold_rise | -383.6 | 29.3 | -354.3 |
+| tt | sleep_hold_fall | 16.8 | 29.3 | 46.1 |
+| tt | we_hold_fall | -9.4 | 37.5 | 28.1 |
+| tt | we_hold_rise | 65.6 | 28.1 | 93.8 |
+| tt | a0_hold_rise | 65.6 | 28.1 | 93.8 |
+| tt | a1_hold_rise | 65.6 | 28.1 | 93.8 |
+| tt | a2_hold_rise | 65.6 | 28.1 | 93.8 |
+| tt | a3_hold_rise | 65.6 | 28.1 | 93.8 |
+| tt | a0_hold_fall | -9.4 | 28.1 | 18.7 |
+| tt | a1_hold_fall | -9.4 | 28.1 | 18.7 |
+| tt | a2_hold_fall | -9.4 | 28.1 | 18.7 |
+| tt | a3_hold_fall | -9.4 | 28.1 | 18.7 |
+| tt | d0_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d1_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d2_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d3_hold_fall | 9.4 | 28.1 | 37.5 |
+| tt | d4_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d5_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d6_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d7_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d8_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d9_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d10_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d11_hold_fall | 9.4 | 28.1 | 37.5 |
+| tt | d12_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d13_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d14_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d15_hold_fall | 9.4 | 37.5 | 46.9 |
+| tt | d0_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d1_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d2_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d3_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d4_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d5_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d6_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d7_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d8_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d9_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d10_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d11_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d12_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d13_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d14_hold_rise | 103.1 | 37.5 | 140.6 |
+| tt | d15_hold_rise | 103.1 | 37.5 | 140.6 |
+| ff | sleep_hold_rise | -237.1 | 29.3 | -207.8 |
+| ff | sleep_hold_fall | 26.6 | 29.3 | 55.9 |
+| ff | we_hold_fall | 9.4 | 28.1 | 37.5 |
+| ff | we_hold_rise | 46.9 | 28.1 | 75.0 |
+| ff | a0_hold_rise | 46.9 | 28.1 | 75.0 |
+| ff | a1_hold_rise | 46.9 | 28.1 | 75.0 |
+| ff | a2_hold_rise | 46.9 | 28.1 | 75.0 |
+| ff | a3_hold_rise | 46.9 | 28.1 | 75.0 |
+| ff | a0_hold_fall | 9.4 | 18.7 | 28.1 |
+| ff | a1_hold_fall | 9.4 | 18.7 | 28.1 |
+| ff | a2_hold_fall | 9.4 | 18.7 | 28.1 |
+| ff | a3_hold_fall | 9.4 | 18.7 | 28.1 |
+| ff | d0_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d1_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d2_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d3_hold_fall | 28.1 | 18.8 | 46.9 |
+| ff | d4_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d5_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d6_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d7_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d8_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d9_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d10_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d11_hold_fall | 28.1 | 18.8 | 46.9 |
+| ff | d12_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d13_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d14_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d15_hold_fall | 28.1 | 28.1 | 56.3 |
+| ff | d0_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d1_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d2_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d3_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d4_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d5_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d6_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d7_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d8_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d9_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d10_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d11_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d12_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d13_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d14_hold_rise | 75.0 | 28.1 | 103.1 |
+| ff | d15_hold_rise | 75.0 | 28.1 | 103.1 |
 
 ## Input capacitance (bench pins)
 
