@@ -262,7 +262,7 @@ retention and write) carry none of these straps.
 | VRET | supply | Retention rail, 0.75 V. |
 | VSS | ground | |
 
-All inputs share one setup and one hold time to the rising edge of CLK. The
+Each input has its own setup and hold time to the rising edge of CLK. The
 address and WE latches are transparent while CLK is low. The data and SLEEP
 latches take CLKD, which rises with CLK and falls only after the replica of
 the write wordline has fallen, so a controller may launch the next word from
@@ -270,8 +270,10 @@ the same rising edge.
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Setup of every input to the rising edge | at least 0.1 ns | 19.8 ps needed at worst (ss, 85 C), `make input-timing` on the schematic without wire loads, run before the periphery was drawn and not repeated since |
-| Hold of every input after the rising edge | at least 0.1 ns | 36.3 ps needed at worst (ss, 85 C), same search |
+| Setup of A, WE and D to the rising edge | at least 0.1 ns | 0.038 ns needed at worst (A falling, ss, -20 C), Liberty views of the extracted macro |
+| Hold of A and WE after the rising edge | at least 0.15 ns | 0.141 ns needed at worst (rising, ss, -20 C), same views |
+| Hold of D after the rising edge | at least 0.25 ns | 0.216 ns needed at worst (D rising, ss, -20 C), same views |
+| SLEEP rising before the rising edge that it must block | at least 0.7 ns | 0.657 ns needed at worst (ss, -20 C), 0.393 ns at tt, same views |
 | SLEEP falling before the rising edge of the first access | at least 0.5 ns | the first read was correct down to 0.03 ns at ss (-20 C) and 0.07 ns at fs (85 C), and at 0.4 ns at tt, in a search on the critical-path schematic outside CI |
 | SLEEP rising after the falling edge of the last access | from 0.1 ns | the word written in that cycle is kept (wake bench) |
 
@@ -282,9 +284,10 @@ receiver and a read that selects no row returns 0.
 A read can never start before the power switch releases, because the read
 enable needs the latched SLEEP low. The first read after a wake is the read
 of 1 onto bitlines held low in sleep, which is the hardest read of the cell,
-and it is the one that the wake bench checks. The VRET source must sink
-about 1.7 pC at every sleep entry, when VDDA falls from VDD to the retention
-rail on its 3.7 pF of decoupling.
+and it is the one that the wake bench checks. At every sleep entry the VRET
+source must sink the charge that VDDA gives up as it falls from VDD to VRET,
+from its 3.7 pF of decoupling and from the array itself, so more than 3.7 pF
+times that fall.
 
 ## Using it
 

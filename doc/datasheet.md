@@ -71,9 +71,10 @@ Raise SLEEP while CLK is low, or from 0.1 ns after the falling edge of the
 last access. The latched SLEEP then turns the supply switch off before the
 retention switch turns on, clamps every write wordline, forces the write data
 low and holds every read bitline low. The array rail then falls from VDD to
-VRET over a few tens of nanoseconds, and the VRET source must sink about
-1.7 pC at every sleep entry as the 3.7 pF of decoupling on the array rail
-discharges.
+VRET over a few tens of nanoseconds. At every sleep entry the VRET source
+must sink the charge that VDDA gives up as it falls from VDD to VRET, from
+its 3.7 pF of decoupling and from the array itself, so more than 3.7 pF
+times that fall.
 
 Lower SLEEP at least 0.5 ns before the rising edge of the first access after
 a sleep. The release turns the retention switch off before the supply switch
