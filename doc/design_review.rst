@@ -466,8 +466,11 @@ reviewed against it. The numbers follow those of that review.
        the same decks, 26 minutes 55 s and 185 CPU-minutes, and of 8cbc166
        29 minutes 7 s and 203 CPU-minutes. With the assembled macro's
        configuration and the flow beside the macro added, the run of
-       52b1ebb took 27 minutes 59 s and 189 CPU-minutes, over the 180
-       (pending row ci_cpu_budget). The README's bench table gives each
+       52b1ebb took 27 minutes 59 s and 189 CPU-minutes, over the 180, and
+       the run of 87fdc2b, with a bench of the Liberty views' hold added,
+       22 minutes 9 s and 154 CPU-minutes on a machine that ran the
+       unchanged hold bench in two thirds of the time (pending row
+       ci_cpu_budget). The README's bench table gives each
        bench's time.
    * - 26
      - The stock power grid reaches neither a macro's Metal4 pins nor a net
@@ -569,8 +572,8 @@ decks before they were signed off. These cases are numbered V1 to V5.
      - minor
      - The macro's read access varies little with temperature at ff (0.840
        ns at -20 C against 0.856 ns at 85 C on the access bench, 17 ps), and
-       the fast corner's hold slack of 0.140 ns is several times that
-       difference. A cold ff view is not built.
+       the fast corner's hold slack of 0.110 ns (run of 87fdc2b) is several
+       times that difference. A cold ff view is not built.
      - access bench at ff and both temperatures; the flow's row
        bist_hold_fast.
    * - V5

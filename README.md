@@ -29,7 +29,7 @@ latched SLEEP ──► power switch: VDD or VRET ──► VDDA (array rail)   
 
 ## Results
 
-The figures below come from the sign-off run of commit 52b1ebb: `.ci/run`
+The figures below come from the sign-off run of commit 87fdc2b: `.ci/run`
 on a clean clone with nothing beside it and an empty HOME, which ran
 `signoff run` on signoff/havloop.toml beside signoff/macro.toml (the
 assembled macro) and the configurations of the eight drawn blocks. Every
@@ -68,8 +68,8 @@ a user guide, and [doc/sweeps.md](doc/sweeps.md) the longer runs outside CI.
 | March C- testbench, wrong verdicts | 0 | 0 of 27 cases | tt (model) | model and RTL | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
 | Route violations of the controller beside the macro | 0 | 0 | stock OpenROAD flow | layout of the controller and the macro | met |
-| Setup and hold slack, slow corner, 5 % derate | at least 0 ns | 14.32 and 0.400 ns | slow Liberty, macro at ss | routed controller and macro | met |
-| Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 15.31 and 0.140 ns | fast Liberty, macro at ff | routed controller and macro | met |
+| Setup and hold slack, slow corner, 5 % derate | at least 0 ns | 14.32 and 0.385 ns | slow Liberty, macro at ss | routed controller and macro | met |
+| Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 15.31 and 0.110 ns | fast Liberty, macro at ff | routed controller and macro | met |
 | Flips on a 0.6 V retention rail (stretch) | 0 | 0 | every corner | extracted array, switch, drivers and receivers | met, gates nothing |
 | VDDA below VRET in sleep (project row) | at most 20 mV | 1.25 mV | ff | as the retention current | met |
 | VDDA below VRET in sleep, tt (project row, target of a planted fault) | at most 20 mV | 0.040 mV | tt | as the retention current | met |
@@ -84,6 +84,7 @@ a user guide, and [doc/sweeps.md](doc/sweeps.md) the longer runs outside CI.
 | Liberty view's CLK to Q against the transistors (project row) | at most 10 % | 6.86 % | ff (4.24 % at ss, 5.53 % at tt) | committed Liberty against the extracted array and periphery with the straps | met |
 | Macro supply straps off the flow's power grid (project row) | 0 | 0 of 5 | stock OpenROAD flow | controller and macro, routed | met |
 | Bits read wrong, assembled macro through write, read, sleep and wake (signoff/macro.toml) | 0 | 0 | tt, ss, ff | whole assembled macro, one extraction | met |
+| Bits written wrong with D turning at the Liberty view's holds (signoff/macro.toml) | 0 | 0 | tt, ss, ff | whole assembled macro, one extraction, against the committed view of the corner | met |
 
 The standby row runs at tt and ff only: tt is the typical corner and ff,
 85 C the corner of the largest leakage, so the 400 us run costs two
@@ -393,37 +394,39 @@ on eight cores.
 
 | Bench | Circuit | Runs in CI | Time a run | Time in CI |
 |---|---|---|---|---|
-| pattern | whole assembled macro as one extraction, 8 cycles, rows 0, 5, 10 and 15, the first write from the flip-flops' reset | 5 | 416 to 457 s | 36.5 min |
-| access | extracted array at the top level beside the extracted periphery and its straps, data and Q preset, two reads | 10 | 142 to 169 s | 26.1 min |
-| disturb | one row and the rule cells through the macro's switch, first read after a release, two full receivers | 200 | 7.8 s | 26.1 min |
-| wake | critical-path netlist with the straps, sleep race, sleep, release 0.5 ns before the read | 10 | 99 to 112 s | 17.6 min |
-| decode | address path, every address written and read, cells as loads | 5 | 158 to 182 s | 13.8 min |
-| retention | extracted array, power switch and the line holds, all ones then all zeros | 16 | 45 s | 12.1 min |
-| write | one column with its drivers, preset to 0, 1 written over 0 and 0 over 1 | 200 | 3.1 s | 10.4 min |
-| model | block decks, the model in Icarus, the extracted array's read access and the Liberty view of the corner (command) | 5 | 85 to 114 s, two runs side by side | 8.5 min |
-| power | critical-path netlist with the straps, 8 cycles alternating write and read | 1 | 247 s | 4.1 min |
-| hold | one cell on VRET, butterfly at DC | 240 | 0.9 s | 3.8 min |
-| standby | whole macro from its leaves with the straps, clock stopped, 200 us awake then 200 us asleep | 2 | 47 to 57 s | 1.7 min |
-| flow | the controller beside the macro through the stock OpenROAD flow, then OpenSTA at both corners (command) | 1 | about 115 s (scratch run) | about 1.9 min |
-| idle | four columns with their receivers, unread for 1 ms | 5 | 13 s | 1.1 min |
-| bist | testbench and reset test of the controller in Icarus (command) | 1 | 0.9 s | 0.0 min |
-| planted faults | output latch (access bench at tt, model bench at tt), retention phase, March direction | 4 | | 137 s of wall time |
-| macro (signoff/macro.toml) | whole assembled macro as one extraction: two writes, two reads, one cycle asleep with a write presented, the read after the wake; with its DRC, LVS, LEF and one planted fault | 3 | 309 to 383 s | 708 s and 15 CPU-minutes on two cores |
-| drawn blocks' configurations | DRC, LVS and extraction of each block, and its row (array_read, wordline_driver, row_decoder, write_driver, read_receiver, input_latch, switch_wake, control_timing) at 3 corners | 8 configurations, 24 runs | 23 to 307 s a configuration | 912 CPU-s (15 CPU-minutes) on one core |
+| pattern | whole assembled macro as one extraction, 8 cycles, rows 0, 5, 10 and 15, the first write from the flip-flops' reset | 5 | 364 to 410 s | 31.6 min |
+| access | extracted array at the top level beside the extracted periphery and its straps, data and Q preset, two reads | 10 | 121 to 148 s | 21.8 min |
+| disturb | one row and the rule cells through the macro's switch, first read after a release, two full receivers | 200 | 4.6 to 9.4 s | 19.0 min |
+| wake | critical-path netlist with the straps, sleep race, sleep, release 0.5 ns before the read | 10 | 76 to 98 s | 14.4 min |
+| retention | extracted array, power switch and the line holds, all ones then all zeros | 16 | 35 to 47 s | 10.5 min |
+| decode | address path, every address written and read, cells as loads | 5 | 119 to 135 s | 10.4 min |
+| write | one column with its drivers, preset to 0, 1 written over 0 and 0 over 1 | 200 | 1.6 to 4.0 s | 7.7 min |
+| model | block decks, the model in Icarus, the extracted array's read access and the Liberty view of the corner (command) | 5 | 74 to 86 s, two runs side by side | 6.7 min |
+| power | critical-path netlist with the straps, 8 cycles alternating write and read | 1 | 196 s | 3.3 min |
+| hold | one cell on VRET, butterfly at DC | 240 | 0.5 to 1.1 s | 2.5 min |
+| standby | whole macro from its leaves with the straps, clock stopped, 200 us awake then 200 us asleep | 2 | 45 to 48 s | 1.5 min |
+| flow | the controller beside the macro through the stock OpenROAD flow, then OpenSTA at both corners (command) | 1 | 86 s | 1.4 min |
+| idle | four columns with their receivers, unread for 1 ms | 5 | 8.4 to 10.2 s | 0.8 min |
+| bist | testbench and reset test of the controller in Icarus (command) | 1 | 0.6 s | 0.0 min |
+| planted faults | output latch (access bench at tt, model bench at tt), retention phase, March direction | 4 | | 108 s of wall time |
+| macro (signoff/macro.toml) | whole assembled macro as one extraction: two writes, two reads, one cycle asleep with a write presented, the read after the wake; with its DRC, LVS, LEF and one planted fault | 3 | 259 to 304 s | 716 s and 19 CPU-minutes on two cores, with data_hold |
+| data_hold (signoff/macro.toml, command) | whole assembled macro as one extraction: three writes whose D turns at the holds of the committed Liberty view of the corner | 3 | 135 to 168 s | in the macro's 716 s |
+| drawn blocks' configurations | DRC, LVS and extraction of each block, and its row (array_read, wordline_driver, row_decoder, write_driver, read_receiver, input_latch, switch_wake, control_timing) at 3 corners | 8 configurations, 24 runs | 16 to 260 s a configuration | 745 CPU-s (12 CPU-minutes) on one core |
 
-The whole `.ci/run` of 52b1ebb took 27 minutes 59 s (1,675 s in its own
-count) and 189 CPU-minutes of user and system time (186 min 49 s and 2 min
-36 s), within the 30 minutes and over the 180 CPU-minutes that CI has. Of
-that, the sign-off of every configuration took 1,582 s and 11,261 CPU-s
-(188 CPU-minutes): the macro's configuration 9,439 CPU-s (157 CPU-minutes,
-its rows 1,443 s and its planted faults 137 s of wall time), the assembled
-macro's 905 CPU-s and the eight drawn blocks' 912 CPU-s beside it. Runs of
-the same decks on this machine have differed by a tenth or more (169, 185
-and 203 CPU-minutes before the assembly, see the open items). To scale
-these figures to another machine, compare the benches that did not change:
-hold took 240 runs of 0.9 s (3.8 minutes) and the bist bench under 1 s. On a
-machine of 2 cores the macro's configuration gets one core and the others
-share the other.
+The whole `.ci/run` of 87fdc2b took 22 minutes 9 s (1,326 s in its own
+count) and 154 CPU-minutes of user and system time (152 min 56 s and 1 min
+25 s), within the 30 minutes and the 180 CPU-minutes that CI has. Of that,
+the sign-off of every configuration took 1,268 s and 9,194 CPU-s (153
+CPU-minutes): the macro's configuration 7,326 CPU-s (122 CPU-minutes, its
+rows 1,159 s and its planted faults 108 s of wall time), the assembled
+macro's 1,119 CPU-s and the eight drawn blocks' 745 CPU-s beside it. The
+machine was faster than that of the run of 52b1ebb, which took 27 minutes
+59 s and 189 CPU-minutes without the data_hold bench: every unchanged bench
+took 0.66 to 0.89 of its time there (see the open items). To scale these
+figures to another machine, compare the benches that did not change: hold
+took 240 runs of 0.5 to 1.1 s (2.5 minutes) and the bist bench under 1 s.
+On a machine of 2 cores the macro's configuration gets one core and the
+others share the other.
 
 No bench needs more than the default 30 minutes. In the same run
 `tests/measures.sh` fed every bench's measurement with synthetic waveforms
@@ -431,20 +434,22 @@ of known answer (85 cases), `tests/margins.sh` fed the layout-margin
 measurement with drawn cases, and `tests/line_loads_test.py` fed the
 line-load and strap-load measurements with small netlists (20). The model's
 self-test (80), the tests of the model's access bench (16) and of the model
-bench's measurement (24), of the flow's figures (30), of the sweeps'
+bench's measurement (24), of the flow's figures (32), of the sweeps'
 measurements (38), of the starting-guess script (14), of the CPU figure (6),
-of the Liberty views and their reader (110), the controller's lint and the
-plot reader also ran and passed. Two flow cases taken from the routed
-design with the real views were added after that run and passed when
-`tests/flow_figures.sh` was run on its own (32).
+of the Liberty views, their readers and the characterisation's measurements
+and search (182), the controller's lint and the plot reader also ran and
+passed.
 
 ## Open items
 
 Everything that is not met is listed in `signoff/pending`, which CI prints.
 Every row of the specification is met, and every configuration ends in
-SIGNOFF PASS. Three items are open. The CPU budget of CI is missed: the run
-of 52b1ebb took 189 CPU-minutes against 180, within its 30 minutes (27
-minutes 59 s); the record of its attempts is in
+SIGNOFF PASS. Three items are open. The CPU budget of CI is not yet met
+with margin: the run of 87fdc2b took 154 CPU-minutes against 180 and 22
+minutes 9 s, on a machine that ran every unchanged bench in 0.66 to 0.89 of
+its time in the run of 52b1ebb, which took 189 CPU-minutes with one bench
+fewer, so at that machine's speed the run would be over the 180 again; the
+record of its attempts is in
 [doc/attempts/ci_cpu_budget.md](doc/attempts/ci_cpu_budget.md). The drawn
 row decoder is 26 to 30 % slower than its schematic on its own row (0.554
 against 0.427 ns at ss), over the 20 % that a drawn leaf may lose, although

@@ -329,8 +329,8 @@ with sg13g2_stdcell, the macro as a hard block from its LEF, GDS and
 Liberty, a power grid of its own (Metal5 stripes over the macro's Metal4
 straps, VRET as a second power net with a pin of its own) and an antenna
 diode beside each macro input and each gate that a Q drives. In the
-sign-off run of commit 52b1ebb it left no route violation, every supply
+sign-off run of commit 87fdc2b it left no route violation, every supply
 strap of the macro on the grid, and with a 5 % derate a worst setup and hold
-slack of 14.32 and 0.400 ns at the slow corner (macro at ss) and 15.31 and
-0.140 ns at the fast corner (macro at ff), the paths to and from the macro
+slack of 14.32 and 0.385 ns at the slow corner (macro at ss) and 15.31 and
+0.110 ns at the fast corner (macro at ff), the paths to and from the macro
 timed through its Liberty.
