@@ -186,17 +186,19 @@ def environment():
 
 
 def ramp_points(initial, changes, supply, ramp=RAMP_NS):
-    """PWL points of a rail-to-rail input: initial level, then each change centred on its time (ns),
-    each a straight ramp of ramp ns from rail to rail."""
+    """PWL points of a rail-to-rail input: initial level, then each change (time in ns, new level,
+    and optionally its own ramp) centred on its time, each a straight ramp of ramp ns from rail to
+    rail unless the change gives its own."""
     points = [(0.0, initial * supply)]
     level = initial
-    for moment, new in sorted(changes):
+    for moment, new, *own in sorted(changes):
         if new == level:
             continue
-        start = moment - ramp / 2
+        width = own[0] if own else ramp
+        start = moment - width / 2
         if start <= points[-1][0]:
             raise Failure(f"changes at {moment:g} ns overlap")
-        points += [(start, level * supply), (start + ramp, new * supply)]
+        points += [(start, level * supply), (start + width, new * supply)]
         level = new
     return " ".join(f"{moment:.6f}n {value:.6g}" for moment, value in points)
 
@@ -445,16 +447,9 @@ def data_hold(env, netlist):
     body += fixed_inputs({"a0": 0, "a1": 0, "a2": 0, "a3": 0, "we": 1, "sleep": 0})
     for bit in range(BITS):
         initial = (HOLD_OLD >> bit) & 1
-        points = [(0.0, initial * supply)]
-        for edge, (_, changes, ramp) in zip(edges, writes):
-            if bit in changes:
-                moment = edge + changes[bit][0]
-                points += [(moment - ramp / 2, initial * supply), (moment + ramp / 2, changes[bit][1] * supply),
-                           (edge + 15.0 - RAMP_NS / 2, changes[bit][1] * supply),
-                           (edge + 15.0 + RAMP_NS / 2, initial * supply)]
-        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
-            raise Failure(f"the changes of D{bit} overlap")
-        body.append(f"VD{bit} d{bit} 0 pwl(" + " ".join(f"{moment:.6f}n {value:.6g}" for moment, value in points) + ")")
+        moves = [move for edge, (_, changes, ramp) in zip(edges, writes) if bit in changes
+                 for move in ((edge + changes[bit][0], changes[bit][1], ramp), (edge + 15.0, initial))]
+        body.append(f"VD{bit} d{bit} 0 pwl({ramp_points(initial, moves, supply)})")
     body += [f"CLOAD{bit} q{bit} 0 {HOLD_LOAD_PF}p" for bit in range(BITS)]
     body += ic_lines(netlist, {(row, column): 0 for row in range(ROWS) for column in range(BITS)},
                      {bit: 0 for bit in range(BITS)})
@@ -491,6 +486,24 @@ def data_hold(env, netlist):
 # fixed time after the edge, in ns; a bus changes every bit whose value
 # changes, each bit under its own test. Every access is judged on what it did,
 # so a failed test never decides the verdict of a later one.
+def data_writes(first, second, tests):
+    """Writes of D to rows 15 and 0 in turn at edges 1 to 4: D turns from first to second and back
+    under the tests named, one for each edge. The address moves only 15 ns after each edge, so
+    each verdict is judged on the addressed row alone."""
+    return {
+        "initial": {"sleep": 0, "we": 1, "a": 15, "d": first},
+        "changes": [
+            ("d", 1, tests[0], second), ("a", 1, 15.0, 0),
+            ("d", 2, tests[1], first), ("a", 2, 15.0, 15),
+            ("d", 3, tests[2], second), ("a", 3, 15.0, 0),
+            ("d", 4, tests[3], first),
+        ],
+        "operations": {1: "write", 2: "write", 3: "write", 4: "write"},
+        "bracket_ns": LATCH_BRACKET_NS,
+        "options": OPTIONS,
+    }
+
+
 GROUPS = {
     # SLEEP in reads of rows 15 and 0, the first one after a long sleep (the macro starts asleep)
     "sleep": {
@@ -534,35 +547,11 @@ GROUPS = {
         "steps": LATCH_STEPS,
         "options": OPTIONS,
     },
-    # every data bit, in writes that change every bit of rows 15 and 0; the address moves only
-    # 15 ns after each edge, so each verdict is judged on the addressed row alone
-    "data": {
-        "initial": {"sleep": 0, "we": 1, "a": 15, "d": 0xFFFF},
-        "changes": [
-            ("d", 1, "setup_fall", 0), ("a", 1, 15.0, 0),
-            ("d", 2, "setup_rise", 0xFFFF), ("a", 2, 15.0, 15),
-            ("d", 3, "hold_fall", 0), ("a", 3, 15.0, 0),
-            ("d", 4, "hold_rise", 0xFFFF),
-        ],
-        "operations": {1: "write", 2: "write", 3: "write", 4: "write"},
-        "bracket_ns": LATCH_BRACKET_NS,
-        "steps": LATCH_STEPS,
-        "options": OPTIONS,
-        # closed also on words whose bits move both ways at once, as a write of 0x0F0F whose D
-        # turns to 0xF0F0
-        "closing": {"data_both_ways": {
-            "initial": {"sleep": 0, "we": 1, "a": 15, "d": 0x0F0F},
-            "changes": [
-                ("d", 1, "setup", 0xF0F0), ("a", 1, 15.0, 0),
-                ("d", 2, "setup", 0x0F0F), ("a", 2, 15.0, 15),
-                ("d", 3, "hold", 0xF0F0), ("a", 3, 15.0, 0),
-                ("d", 4, "hold", 0x0F0F),
-            ],
-            "operations": {1: "write", 2: "write", 3: "write", 4: "write"},
-            "bracket_ns": LATCH_BRACKET_NS,
-            "options": OPTIONS,
-        }},
-    },
+    # every data bit, in writes that change every bit of rows 15 and 0; closed also on words whose
+    # bits move both ways at once, as a write of 0x0F0F whose D turns to 0xF0F0
+    "data": dict(data_writes(0xFFFF, 0x0000, ("setup_fall", "setup_rise", "hold_fall", "hold_rise")),
+                 steps=LATCH_STEPS,
+                 closing={"data_both_ways": data_writes(0x0F0F, 0xF0F0, ("setup", "setup", "hold", "hold"))}),
 }
 # and on the same words with every bit moving together at the strictest figure of its kind: a
 # rising bit's hold needed more with its neighbours falling at the same moment

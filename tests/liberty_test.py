@@ -306,6 +306,17 @@ def test_closing():
     check("a sharp closing ramps WE over 0.0333 ns and A over the view's 0.1667 ns",
           "pwl(0.000000n 0 2.983333n 0 3.016667n 1.2" in lines["VWE"]
           and "pwl(0.000000n 1.2 17.916667n 1.2 18.083333n 0" in lines["VA0"])
+    own = characterise.ramp_points(0, [(18.0, 0), (3.1, 1, characterise.SHARP_RAMP_NS)], 1.2)
+    check("a change with its own ramp keeps it, and the next takes the view's (0.0333 then 0.1667 ns)",
+          own == "0.000000n 0 3.083333n 0 3.116667n 1.2 17.916667n 1.2 18.083333n 0")
+    check("changes given out of order are put in order",
+          characterise.ramp_points(1, [(10.0, 1), (5.0, 0)], 1.0) == "0.000000n 1 4.916667n 1 5.083333n 0 "
+          "9.916667n 0 10.083333n 1")
+    try:
+        characterise.ramp_points(0, [(3.0, 1), (3.05, 0, 0.02)], 1.2)
+        check("changes whose ramps overlap fail", False)
+    except characterise.Failure:
+        check("changes whose ramps overlap fail", True)
     moved = characterise.strictest({"d0_hold_fall": -0.01, "d4_hold_rise": 0.16, "d0_setup_fall": -0.03,
                                     "d4_setup_rise": 0.15})
     check("together: every hold at the latest hold (0.16 ns), every setup at the earliest (-0.03 ns)",
