@@ -384,3 +384,13 @@ and A and WE 0.141 ns rising at ss; the datasheet's rule for the hold of D
 rose from 0.2 to 0.25 ns. Against these views the row liberty_data_hold found
 no wrong bit at ss, tt or ff (signoff sim of signoff/macro.toml, bench
 data_hold, about 2 minutes a corner).
+
+## The sleep-entry charge of VRET counted the decoupling alone (documents)
+
+The datasheet and the README said that the VRET source sinks about 1.7 pC at
+every sleep entry, the 3.7 pF of decoupling on VDDA times its fall. The
+array's cells and the VDDA wiring add to that capacitance, so a retention
+supply sized from the documents would be short. Both now say that the source
+sinks the charge that VDDA gives up from its decoupling and from the array,
+more than 3.7 pF times the fall, and give no figure, as no run of the
+project has measured it.
